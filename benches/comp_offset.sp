@@ -1,0 +1,70 @@
+* comp_offset: comparator trip point against its ladder threshold
+
+* Comparator 13 by default, 7 for the side-by-side run (--at comp_index=7)
+.param comp_index = 13
+.param threshold = {(2*comp_index - 13)*31.25m}
+.param strobes = 13
+.param first_step = 32m
+.param period = 25n
+.param strobe_at = 15n
+.param strobe_late = 0.3n
+.param overdrive = 2m
+
+* supplies and reference
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+VREFP vrefp 0 0.85
+VREFN vrefn 0 0.35
+Xladder vrefp vrefn n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16
++ n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 ladder
+
+* device under test, with the other comparators' input load on its ladder taps left out
+.if (comp_index == 7)
+Xdut inp inn n17 n15 clk outp outn vdda 0 comparator
+.else
+Xdut inp inn n29 n3 clk outp outn vdda 0 comparator
+.endif
+
+* tapsel inputs as the load
+Xvalid valid outp outn vddd 0 sg13g2_or2_1
+Xtherm therm outp late vddd 0 sg13g2_or2_1
+Xhold late outp vddd 0 sg13g2_dlygate4sd3_1
+
+* strobe as clkgen makes it, high from 15 ns to a little after the next phase edge
+VCLK sclk 0 PULSE(0 {vddd} {strobe_at} 100p 100p {period - strobe_at + strobe_late - 100p} {period})
+RCLK sclk clk 200
+
+* bisection
+* Each decision moves the estimate by a halving step. The window lies after the
+* outputs have settled and ends before the strobe falls, so a reset never counts.
+VWIN win 0 PULSE(0 1 {strobe_at + 5n} 100p 100p 3.8n {period})
+CEST est 0 1p
+REST est 0 1T
+BEST 0 est I = {-1p/3.9n} * v(win) * (time < {strobe_at + strobes*period})
++ * {first_step} / pow(2, floor((time - {strobe_at})/{period}))
++ * (v(outp) - v(outn)) / {vdd}
+
+* two extra strobes at +2 mV and -2 mV around the trip point for the decision time
+VOD od 0 PWL(0 0 {strobe_at + strobes*period - 10n} 0 {strobe_at + strobes*period - 9.9n} {overdrive}
++ {strobe_at + (strobes + 1)*period - 10n} {overdrive} {strobe_at + (strobes + 1)*period - 9.9n} {-overdrive})
+
+* input from a 300 ohm source on each pin, 0.6 V common mode
+BINP sp 0 V = 0.6 + ({threshold} + v(est) + v(od))/2
+BINN sn 0 V = 0.6 - ({threshold} + v(est) + v(od))/2
+RSP sp inp 300
+RSN sn inn 300
+
+.save v(clk) v(outp) v(outn) v(est) i(vdda)
+.tran 20p {strobe_at + (strobes + 2)*period} 0 20p
+
+.meas tran trip_offset FIND v(est) AT={strobe_at + strobes*period - 5n}
+.meas tran rise_p TRIG v(clk) VAL={vddd/2} TD={strobe_at + strobes*period - 1n} RISE=1
++ TARG v(outp) VAL={vdd/2} TD={strobe_at + strobes*period - 1n} RISE=1
+.meas tran rise_n TRIG v(clk) VAL={vddd/2} TD={strobe_at + (strobes + 1)*period - 1n} RISE=1
++ TARG v(outn) VAL={vdd/2} TD={strobe_at + (strobes + 1)*period - 1n} RISE=1
+.meas tran supply AVG i(vdda) FROM={period} TO={strobe_at + strobes*period - 5n}
+
+.meas tran offset_mv PARAM='trip_offset*1e3'
+.meas tran decision_ns PARAM='max(rise_p, rise_n)*1e9'
+.meas tran power_uw PARAM='-supply*vdd*1e6'
+.end

@@ -1,0 +1,179 @@
+"""Sixteen levels through the whole core: two halves of benches/adc_levels.sp side by side, then their codes."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from tafcyc import levels, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "adc_levels.sp"
+HALVES = (0, 8)
+PER_DECK = 8
+DEFAULT_FCLK = 40e6
+POWER = re.compile(r"^\s*power_mw\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+BITS = [f"v(d{bit})" for bit in range(8, -1, -1)]
+COLUMNS = ["v(vin)", "v(dv)"] + BITS
+READ_AFTER = 2e-9
+INPUT_TOLERANCE = 1e-4
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_record(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    rows = [line.split() for line in path.read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    if len(rows) < 2:
+        raise RecordError(f"{path} holds no data")
+    names = rows[0]
+    data = {name: [] for name in names}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(names):
+            raise RecordError(f"{path}:{number}: {len(row)} values for {len(names)} columns")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number") from None
+        for name, value in zip(names, values):
+            data[name].append(value)
+    missing = [name for name in COLUMNS if name not in data]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)}")
+    time = data[names[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise RecordError(f"{path}: time does not increase")
+    data["time"] = time
+    return data
+
+
+def value_at(data, name, when):
+    time, values = data["time"], data[name]
+    if not time[0] <= when <= time[-1]:
+        raise RecordError(f"{name} asked at {when:.4g} s, outside the record")
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            fraction = (when - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def rising_edges(data, name, threshold):
+    time, values = data["time"], data[name]
+    edges = []
+    for index in range(1, len(time)):
+        if values[index - 1] < threshold <= values[index]:
+            fraction = (threshold - values[index - 1]) / (values[index] - values[index - 1])
+            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return edges
+
+
+def codes(data, vddd, count=levels.LEVELS):
+    """Output code at each DV pulse, and the clock period that the pulses show."""
+    threshold = vddd / 2
+    edges = rising_edges(data, "v(dv)", threshold)
+    if len(edges) < count + 2:
+        raise RecordError(f"{len(edges)} DV pulses, fewer than the {count + 2} conversions")
+    spacing = sorted(later - earlier for earlier, later in zip(edges, edges[1:]))
+    period = spacing[len(spacing) // 2] / 4
+    found = []
+    for edge in edges:
+        word = 0
+        for name in BITS:
+            word = 2 * word + (value_at(data, name, edge + READ_AFTER) > threshold)
+        found.append((edge, word))
+    return found, period
+
+
+def judge(data, vddd, first=0, count=levels.LEVELS):
+    """Code, ideal code and error of levels first .. first + count - 1, in conversion order."""
+    found, period = codes(data, vddd, count)
+    results = []
+    for level, (edge, code) in zip(levels.levels()[first:first + count], found[-count:]):
+        # The S/H lets go of the input at the start of P1, three clocks before DV.
+        applied = value_at(data, "v(vin)", edge - 3.5 * period)
+        if abs(applied - level) > INPUT_TOLERANCE:
+            raise RecordError(f"input {applied:.6f} V where the level is {level:.6f} V")
+        ideal = levels.ideal_code(level)
+        results.append((level, code, ideal, code - ideal))
+    return results
+
+
+def deck(header, netlist, first, fclk):
+    text = DECK.read_text().replace("$ROOT", str(ROOT))
+    body = text.split("\n", 1)[1]
+    return (f"{text.splitlines()[0]}, from level {first}\n"
+            f".include {header}\n.include {netlist}\n"
+            f".param fclk = {fclk}\n.param first = {first}\n" + body)
+
+
+def simulate(env, fclk):
+    """Both halves at once, one ngspice each; the log of each half and its folder."""
+    runs = []
+    for first in HALVES:
+        folder = env["folder"] / f"levels_{first:02d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        spice.write_spiceinit(folder)
+        (folder / "adc_levels.sp").write_text(deck(env["header"], env["netlist"], first, fclk))
+        log = open(folder / "adc_levels.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", "adc_levels.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        runs.append((first, folder, process, log))
+    done = []
+    for first, folder, process, log in runs:
+        code = process.wait()
+        log.close()
+        text = (folder / "adc_levels.log").read_text()
+        if code != 0:
+            raise spice.SimulationError(f"ngspice exited {code} on {folder / 'adc_levels.sp'}")
+        spice.check_log(text)
+        done.append((first, folder, text))
+    return done
+
+
+def evaluate(runs, vddd):
+    """Codes of every half in level order, and the mean power of the halves."""
+    results, power = [], []
+    for first, folder, log in sorted(runs):
+        found = POWER.findall(log)
+        if len(found) != 1:
+            raise RecordError(f"{folder}: no single power_mw in the log")
+        power.append(float(found[0]))
+        results += judge(read_record(Path(folder) / "adc_levels.txt"), vddd, first, PER_DECK)
+    if len(results) != levels.LEVELS:
+        raise RecordError(f"{len(results)} levels converted, not {levels.LEVELS}")
+    return results, sum(power) / len(power)
+
+
+def main():
+    try:
+        env = spice.environment()
+        supply = os.environ.get("SIGNOFF_VDDD")
+        if supply is None:
+            raise RecordError("SIGNOFF_VDDD is not set")
+        fclk = float(os.environ.get("SIGNOFF_FCLK", DEFAULT_FCLK))
+        results, power = evaluate(simulate(env, fclk), float(supply))
+    except (RecordError, spice.SimulationError) as error:
+        print(f"adc_levels: {error}", file=sys.stderr)
+        return 1
+    for index, (level, code, ideal, error) in enumerate(results):
+        print(f"level_{index:02d}_mv = {1e3 * level:.3f}")
+        print(f"code_{index:02d} = {code}")
+        print(f"ideal_{index:02d} = {ideal}")
+    print(f"max_code_error_lsb = {max(abs(error) for *_, error in results)}")
+    print(f"rms_code_error_lsb = {math.sqrt(sum(e * e for *_, e in results) / len(results)):.4f}")
+    print(f"power_mw = {sum(power) / len(power):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

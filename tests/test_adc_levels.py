@@ -1,0 +1,122 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+from tafcyc import adc_levels, levels
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+from adc_levels_record import write_record  # noqa: E402
+
+
+def judge(path, vddd=1.2):
+    return adc_levels.judge(adc_levels.read_record(path), vddd)
+
+
+def test_ideal_record_has_no_code_error(tmp_path):
+    results = judge(write_record(tmp_path / "ideal.txt"))
+    assert len(results) == levels.LEVELS
+    assert [code for _, code, _, _ in results] == [levels.ideal_code(v) for v in levels.levels()]
+    assert all(error == 0 for *_, error in results)
+
+
+@pytest.mark.parametrize("offsets", [{3: 2, 11: -5}, {3: -5, 11: 2}])
+def test_errors_keep_their_sign_and_the_worst_is_found_in_either_order(tmp_path, offsets):
+    results = judge(write_record(tmp_path / "planted.txt", offsets))
+    errors = {index: error for index, (*_, error) in enumerate(results) if error}
+    assert errors == offsets
+    assert max(abs(e) for e in errors.values()) == 5
+
+
+def test_lower_supply_threshold(tmp_path):
+    results = judge(write_record(tmp_path / "low.txt", {0: 1}, vddd=1.08), vddd=1.08)
+    assert results[0][3] == 1
+
+
+def test_other_clock_rate(tmp_path):
+    results = judge(write_record(tmp_path / "fast.txt", {15: -1}, period=20e-9))
+    assert results[15][3] == -1
+
+
+def test_input_that_differs_from_the_levels_fails(tmp_path):
+    with pytest.raises(adc_levels.RecordError, match="input"):
+        judge(write_record(tmp_path / "shifted.txt", input_shift=1e-3))
+
+
+def test_missing_conversions_fail(tmp_path):
+    with pytest.raises(adc_levels.RecordError, match="DV pulses"):
+        judge(write_record(tmp_path / "short.txt", conversions=12))
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(adc_levels.RecordError, match="missing"):
+        judge(tmp_path / "none.txt")
+
+
+def test_truncated_record_fails(tmp_path):
+    path = write_record(tmp_path / "cut.txt")
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2 - 7])
+    with pytest.raises(adc_levels.RecordError):
+        judge(path)
+
+
+def test_garbled_value_fails(tmp_path):
+    path = write_record(tmp_path / "garbled.txt")
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(adc_levels.RecordError, match="not a number"):
+        judge(path)
+
+
+def test_missing_column_fails(tmp_path):
+    path = write_record(tmp_path / "column.txt")
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(d4)", "v(q4)")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(adc_levels.RecordError, match="no column"):
+        judge(path)
+
+
+def halves(tmp_path, offsets=None, power=("1.5", "1.7")):
+    runs = []
+    for first, watts in zip((0, 8), power):
+        folder = tmp_path / f"levels_{first:02d}"
+        folder.mkdir()
+        write_record(folder / "adc_levels.txt", offsets, conversions=10, first=first, count=8)
+        runs.append((first, folder, f"analog_mw = 1.0\npower_mw = {watts}\n"))
+    return runs
+
+
+def test_halves_join_in_level_order(tmp_path):
+    runs = halves(tmp_path, {2: -1, 13: 3})
+    results, power = adc_levels.evaluate(list(reversed(runs)), 1.2)
+    assert [error for *_, error in results] == [0, 0, -1] + [0] * 10 + [3, 0, 0]
+    assert [level for level, *_ in results] == levels.levels()
+    assert power == pytest.approx(1.6)
+
+
+def test_a_half_without_its_power_fails(tmp_path):
+    runs = halves(tmp_path)
+    runs[1] = (runs[1][0], runs[1][1], "analog_mw = 1.0\n")
+    with pytest.raises(adc_levels.RecordError, match="power_mw"):
+        adc_levels.evaluate(runs, 1.2)
+
+
+def test_a_missing_half_fails(tmp_path):
+    with pytest.raises(adc_levels.RecordError, match="levels converted"):
+        adc_levels.evaluate(halves(tmp_path)[:1], 1.2)
+
+
+def test_main_fails_without_the_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert adc_levels.main() == 1
+
+
+def test_deck_sets_the_half_and_the_rate():
+    text = adc_levels.deck("/h.spice", "/n.spice", 8, 50e6)
+    assert ".param first = 8" in text and ".param fclk = 50000000.0" in text
+    assert "$ROOT" not in text
+    assert text.splitlines()[1] == ".include /h.spice"
