@@ -41,10 +41,29 @@ Xtapsel op0 op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 op11 op12 op13 on0 on1 on2 
 * Clock generator
 Xclkgen CLK RSTN np0 np1 np2 np3 s0 s1 s2 s3 even odd stb smp VDDD VSS clkgen
 
+* Wire estimates between blocks
+* VSH runs past fourteen comparators and the coupling capacitors; STB fans out to the
+* fourteen comparators; the residue reaches both S/H pairs.
+cwvshp vshp VSS 40f
+cwvshn vshn VSS 40f
+cwresp resp VSS 20f
+cwresn resn VSS 20f
+cwbotp botp VSS 20f
+cwbotn botn VSS 20f
+cwstb stb VSS 60f
+cweven even VSS 25f
+cwodd odd VSS 25f
+cws0 s0 VSS 15f
+cws1 s1 VSS 15f
+cws2 s2 VSS 15f
+cws3 s3 VSS 15f
+cwsmp smp VSS 15f
+
 * Sequencer
 * SPICE names are not case-sensitive, so the registered trim is code4..code0, apart from the TRIM pins.
-* Inputs at half the digital supply. The outputs change 0.3 ns after CLK, near the clock-to-output
-* delay of a kit flop, so clkgen's retiming flops see the hold time that the routed block gives them.
+* The inputs have one threshold at half the digital supply, so they pass no X between two thresholds.
+* The outputs change 0.3 ns after CLK, near the clock-to-output delay of a kit flop, so clkgen's
+* retiming flops see the hold time that the routed block gives them.
 Aseq_in [CLK RSTN TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 op7]
 + [d_clk d_rstn d_test d_tin4 d_tin3 d_tin2 d_tin1 d_tin0 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_c7] tafcyc_to_logic
 Aseq [d_clk d_rstn d_test d_tin4 d_tin3 d_tin2 d_tin1 d_tin0 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_c7]
@@ -52,7 +71,7 @@ Aseq [d_clk d_rstn d_test d_tin4 d_tin3 d_tin2 d_tin1 d_tin0 d_sel14 d_sel13 d_s
 + tafcyc_sequencer
 Aseq_out [d_np3 d_np2 d_np1 d_np0 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_dv d_force d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
 + [np3 np2 np1 np0 D8 D7 D6 D5 D4 D3 D2 D1 D0 DV force code4 code3 code2 code1 code0] tafcyc_from_logic
-.model tafcyc_to_logic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=10p fall_delay=10p
+.model tafcyc_to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p
 .model tafcyc_from_logic dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} input_load=1f
 + t_rise=100p t_fall=100p
 .ends tafcyc

@@ -335,9 +335,12 @@ def timing(data, vddd):
     hold_end = sel_fall if sel_fall is not None else float(data["time"][-1])
     figures["sel_hold_ns"] = (hold_end - strobe_fall) * 1e9
 
-    figures["tap_delay_ns"] = closes[0] * 1e9
+    # The first strobe starts from the power-up state, so the third one is the
+    # normal decision that the forced one is compared with.
+    figures["tap_delay_first_ns"] = closes[0] * 1e9
+    figures["tap_delay_ns"] = closes[2] * 1e9
     figures["tap_delay_forced_ns"] = closes[1] * 1e9
-    figures["tap_delay_skew_ns"] = abs(closes[1] - closes[0]) * 1e9
+    figures["tap_delay_skew_ns"] = abs(closes[1] - closes[2]) * 1e9
     figures["ladder_error_mv"] = max(figures[f"ladder_error_mv_{strobe}"] for strobe in range(3))
     figures["bus_error_mv"] = max(figures[f"bus_error_mv_{strobe}"] for strobe in range(3))
     figures["bus_differential_error_mv"] = max(figures[f"bus_differential_error_mv_{strobe}"]

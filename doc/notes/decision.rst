@@ -62,6 +62,10 @@ new word first clears SEL for one delay cell and then sets it. On the reset the
 latch closes while its input still holds the old level, because the decoder
 inputs are held for one dlygate4sd3 after the comparators reset.
 
+Note that before the first strobe after power-up the SEL latches hold
+whatever the operating point gave them (all ones in simulation), so SEL is
+not one-hot until the first word.
+
 Tap race on the reset
 ---------------------
 
