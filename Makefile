@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/tafcyc.toml
 JOBS ?= 8
 
-.PHONY: all levels test check clean
+.PHONY: all levels test check comp-offset-slow tapsel-bubbles clkgen-corners clean
 
 all: build/sequencer.vvp build/python-packages
 
@@ -18,7 +18,20 @@ build/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 # Sixteen levels at typical, codes printed
 levels: all
-	signoff sim $(CONFIG) adc_levels --corner tt --out build/levels -j 1
+	signoff sim $(CONFIG) adc_levels --corner tt --at fclk=40e6 --out build/levels -j 1
+
+# Runs outside CI, recorded in doc/runs/
+comp-offset-slow: all
+	signoff sim $(CONFIG) comp_offset --corner slow --out build/comp_offset_slow13 -j 2
+	signoff sim $(CONFIG) comp_offset --corner slow --at comp_index=7 --out build/comp_offset_slow7 -j 2
+
+tapsel-bubbles: all
+	$(PYTHON) -m tafcyc.tapsel_bubbles
+
+clkgen-corners: all
+	for corner in tt slow fast; do \
+	    signoff sim $(CONFIG) clkgen_timing --corner $$corner --out build/clkgen_$$corner -j 1 || exit 1; \
+	done
 
 test: all
 	$(PYTHON) -m pytest -q tests

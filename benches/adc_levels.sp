@@ -1,18 +1,17 @@
 Eight of the sixteen levels converted by the whole core at TRIM = 16
 
 * tafcyc.adc_levels runs this deck twice side by side, with first = 0 and first = 8, and sets fclk.
-* Conversion n tracks from (4 + 4n) tclk. Two warm-up conversions at 0 V come first, and level
-* first + k is converted in conversion k + 2. Each level is applied in P1 of the conversion before
-* its own, after the S/H has let go of the previous one.
+* Conversion n tracks from (1 + 4n) tclk and its code appears at (5 + 4n) tclk. One warm-up
+* conversion at 0 V comes first, and level first + k is converted in conversion k + 1. Each level
+* is applied in P1 of the conversion before its own, after the S/H has let go of the previous one.
 .param tclk = {1/fclk}
-.param tend = {44.6*tclk}
+.param tend = {37*tclk + 3n}
 .func centre(v) {(floor(v*512 + 0.25) + 0.25)/512}
 .func level(k) {centre(-0.499 + k*0.998/15)}
 .model tafcyc_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=300p
 
-* The whole core has about 2000 transistors. KLU factors its matrix several times faster than the
-* default solver, and reltol = 1e-3 halves the time steps; make levels-reltol checks the codes
-* against a run at 1e-4.
+* KLU factors the matrix of the whole core several times faster than the default solver, and
+* reltol = 1e-3 halves the time steps.
 .option klu reltol=1e-3
 
 * Supplies and reference
@@ -25,14 +24,14 @@ rrefn vrefn_s vrefn 5
 
 * Input from 50 Ohm a pin, 1 ns edges
 vin vin 0 pwl(
-+ 0 0 {9.2*tclk} 0 {9.2*tclk+1n} {level(first + 0)}
-+ {13.2*tclk} {level(first + 0)} {13.2*tclk+1n} {level(first + 1)}
-+ {17.2*tclk} {level(first + 1)} {17.2*tclk+1n} {level(first + 2)}
-+ {21.2*tclk} {level(first + 2)} {21.2*tclk+1n} {level(first + 3)}
-+ {25.2*tclk} {level(first + 3)} {25.2*tclk+1n} {level(first + 4)}
-+ {29.2*tclk} {level(first + 4)} {29.2*tclk+1n} {level(first + 5)}
-+ {33.2*tclk} {level(first + 5)} {33.2*tclk+1n} {level(first + 6)}
-+ {37.2*tclk} {level(first + 6)} {37.2*tclk+1n} {level(first + 7)})
++ 0 0 {2.2*tclk} 0 {2.2*tclk+1n} {level(first + 0)}
++ {6.2*tclk} {level(first + 0)} {6.2*tclk+1n} {level(first + 1)}
++ {10.2*tclk} {level(first + 1)} {10.2*tclk+1n} {level(first + 2)}
++ {14.2*tclk} {level(first + 2)} {14.2*tclk+1n} {level(first + 3)}
++ {18.2*tclk} {level(first + 3)} {18.2*tclk+1n} {level(first + 4)}
++ {22.2*tclk} {level(first + 4)} {22.2*tclk+1n} {level(first + 5)}
++ {26.2*tclk} {level(first + 5)} {26.2*tclk+1n} {level(first + 6)}
++ {30.2*tclk} {level(first + 6)} {30.2*tclk+1n} {level(first + 7)})
 bvinp vinp_s 0 v = 0.6 + v(vin)/2
 bvinn vinn_s 0 v = 0.6 - v(vin)/2
 rinp vinp_s vinp 50
@@ -69,15 +68,15 @@ cd1 d1 0 10f
 cd0 d0 0 10f
 cdv dv 0 10f
 
-.save v(period) v(vin) v(dv) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.save v(period) v(vdda) v(vddd) v(vin) v(dv) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + i(vdda) i(vddd) i(vrefp) i(vrefn) v(xadc.vshp) v(xadc.vshn) v(xadc.resp) v(xadc.resn)
-.tran {tclk/50} {tend} 0 50p
+.tran {tclk/50} {tend} 0 100p
 
 .control
 run
 * Power over the eight level conversions
-let t_first = 12*v(period)[0]
-let t_last = 44*v(period)[0]
+let t_first = 5*v(period)[0]
+let t_last = 37*v(period)[0]
 meas tran i_vdda avg i(vdda) from=$&t_first to=$&t_last
 meas tran i_vddd avg i(vddd) from=$&t_first to=$&t_last
 meas tran i_vrefp avg i(vrefp) from=$&t_first to=$&t_last

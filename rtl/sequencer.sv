@@ -3,7 +3,9 @@
 // sequencer counts the phases, hands the clock generator the next phase one
 // clock ahead so that the generator can retime every phase edge on CLK, and
 // takes each decision from the decoder's one-hot selection at the edge that
-// ends the decision phase. In test mode it forces the mid tap and returns
+// ends the decision phase. Reset leaves it in the last phase, so the first
+// edge after reset starts a track phase, and DV stays low until the first
+// whole conversion. In test mode it forces the mid tap and returns
 // comparator 7's first two decisions on D[1:0] in place of the code.
 `timescale 1ns / 1ps
 
@@ -30,6 +32,7 @@ module sequencer (
   logic signed [3:0] level1, level2;
   logic first7, second7;
   logic test_mode;
+  logic started;
 
   // Level of a one-hot selection, d = index - 7. An empty word, which only
   // a comparator that never resolved can give, is taken as the mid level.
@@ -50,7 +53,7 @@ module sequencer (
 
   // Phase count
   always_ff @(posedge CLK or negedge RSTN)
-    if (!RSTN) phase <= TRACK;
+    if (!RSTN) phase <= DECIDE3;
     else phase <= phase + 2'd1;
 
   always_comb begin
@@ -79,18 +82,20 @@ module sequencer (
       second7 <= 1'b0;
       D <= 9'd0;
       DV <= 1'b0;
+      started <= 1'b0;
     end else begin
       DV <= 1'b0;
       case (phase)
         DECIDE1: begin
           level1 <= level(SEL);
           first7 <= C7;
+          started <= 1'b1;
         end
         DECIDE2: begin
           level2 <= level(SEL);
           second7 <= C7;
         end
-        DECIDE3: begin
+        DECIDE3: if (started) begin
           D <= test_mode ? {7'd0, second7, first7} : code(level1, level2, level(SEL));
           DV <= 1'b1;
         end

@@ -12,6 +12,7 @@ from tafcyc import levels, spice
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "adc_levels.sp"
 HALVES = (0, 8)
+WARM_UPS = 1
 PER_DECK = 8
 DEFAULT_FCLK = 40e6
 POWER = re.compile(r"^\s*power_mw\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
@@ -81,8 +82,8 @@ def codes(data, vddd, count=levels.LEVELS):
     """Output code at each DV pulse, and the clock period that the pulses show."""
     threshold = vddd / 2
     edges = rising_edges(data, "v(dv)", threshold)
-    if len(edges) < count + 2:
-        raise RecordError(f"{len(edges)} DV pulses, fewer than the {count + 2} conversions")
+    if len(edges) < count + WARM_UPS:
+        raise RecordError(f"{len(edges)} DV pulses, fewer than the {count + WARM_UPS} conversions")
     spacing = sorted(later - earlier for earlier, later in zip(edges, edges[1:]))
     period = spacing[len(spacing) // 2] / 4
     found = []
@@ -94,11 +95,12 @@ def codes(data, vddd, count=levels.LEVELS):
     return found, period
 
 
-def judge(data, vddd, first=0, count=levels.LEVELS):
+def judge(data, vddd, first=0, count=levels.LEVELS, values=None):
     """Code, ideal code and error of levels first .. first + count - 1, in conversion order."""
+    values = levels.levels() if values is None else values
     found, period = codes(data, vddd, count)
     results = []
-    for level, (edge, code) in zip(levels.levels()[first:first + count], found[-count:]):
+    for level, (edge, code) in zip(values[first:first + count], found[-count:]):
         # The S/H lets go of the input at the start of P1, three clocks before DV.
         applied = value_at(data, "v(vin)", edge - 3.5 * period)
         if abs(applied - level) > INPUT_TOLERANCE:

@@ -55,7 +55,9 @@ def parse_figures(text):
 def check_log(text):
     for line in text.splitlines():
         low = line.lower()
-        if low.startswith("warning") or "no. of data rows" in low:
+        # OSDI and gmin stepping print "Warning: singular matrix" and the like on the way to an
+        # operating point; only an error line stops a run.
+        if "warning" in low or "no. of data rows" in low:
             continue
         if any(word in low for word in ERRORS) and "error_" not in low:
             raise SimulationError(line.strip())

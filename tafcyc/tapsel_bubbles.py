@@ -1,11 +1,8 @@
-"""Tap selector checks that stay outside CI: one-bubble words and strobe timing.
+"""Tap selector checks outside CI: one-bubble words and strobe timing.
 
-The bubble deck drives tapsel with every thermometer word that has at most one
-bubble and checks that exactly one tap a side closes, the one SEL reports. The
-timing deck puts the fourteen comparators in front of tapsel and measures the
-time from the strobe to the tap switch with FORCE low and high, how long SEL
-holds after the strobe falls, and how far the ladder taps are off 1.5 ns after
-the switches close. Run it as `python3 -m tafcyc.tapsel_bubbles [corner [timing]]`.
+Run it as `python3 -m tafcyc.tapsel_bubbles [corner [timing]]`. The bubble deck
+resolves the comparators of each word in a scrambled order, so a tap that
+flickers on a partial word is caught as well as a wrong final tap.
 """
 
 import os
@@ -19,7 +16,7 @@ from tafcyc import spice
 
 COMPARATORS = 14
 LEVELS = 15
-SLOT = 4e-9
+SLOT = 6e-9
 WORD_AT = 1e-9
 EDGE = 50e-12
 REFERENCE_LOW = 0.35
@@ -29,10 +26,13 @@ TIMING_DATA = "tapsel_timing.txt"
 
 PERIOD = 25e-9
 STROBE_AT = 15e-9
-STROBE_LATE = 0.3e-9
+STROBE_LATE = 2e-9
+FORCE_AFTER_RESET = 1e-9
 TIMING_INPUT = 0.140
 MID_LEVEL = 7
 RECOVERY = 1.5e-9
+SKEW = 0.2e-9
+FLICKER = 0.25
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -67,13 +67,20 @@ def pwl(points):
     return " ".join(f"{time:.4e} {value}" for time, value in points)
 
 
-def levels_to_pwl(levels, high):
+def resolve_delay(index):
+    """Extra delay of comparator index. Any four neighbours, which is all that one
+    level's decoder sees, resolve at different times and out of order. Four delays
+    keep the number of source breakpoints, and so the run time, small."""
+    return (3 * index) % 4 * SKEW
+
+
+def levels_to_pwl(levels, high, delay=0.0):
     """Piecewise-linear source text for one input over all slots."""
     points = [(0.0, 0)]
     for slot, level in enumerate(levels):
         start = slot * SLOT
         value = high if level else 0
-        points += [(start + WORD_AT, 0), (start + WORD_AT + EDGE, value),
+        points += [(start + WORD_AT + delay, 0), (start + WORD_AT + delay + EDGE, value),
                    (start + SLOT - EDGE, value), (start + SLOT, 0)]
     return pwl(points)
 
@@ -109,9 +116,10 @@ def bubble_deck(header, netlist, slots):
     for index in range(COMPARATORS):
         fired = [bits[index] for bits, _ in slots]
         missed = [1 - bits[index] for bits, _ in slots]
-        lines.append(f"VOP{index} sop{index} 0 PWL({levels_to_pwl(fired, '{vddd}')})")
+        delay = resolve_delay(index)
+        lines.append(f"VOP{index} sop{index} 0 PWL({levels_to_pwl(fired, '{vddd}', delay)})")
         lines.append(f"ROP{index} sop{index} op{index} 200")
-        lines.append(f"VON{index} son{index} 0 PWL({levels_to_pwl(missed, '{vddd}')})")
+        lines.append(f"VON{index} son{index} 0 PWL({levels_to_pwl(missed, '{vddd}', delay)})")
         lines.append(f"RON{index} son{index} on{index} 200")
     force_points = [(0.0, 0)]
     for slot, (_, forced) in enumerate(slots):
@@ -130,6 +138,7 @@ def bubble_deck(header, netlist, slots):
 
     vectors = [f"v(sel{level})" for level in range(LEVELS)]
     vectors += [f"v(xdut.gn{level})" for level in range(LEVELS)]
+    vectors += [f"v(xdut.gp{level})" for level in range(LEVELS)]
     vectors += ["v(busp)", "v(busn)"]
     lines += control(vectors, BUBBLE_DATA, len(slots) * SLOT, 20e-12, 50e-12)
     return "\n".join(lines) + "\n"
@@ -156,8 +165,11 @@ def timing_deck(header, netlist):
     high = PERIOD - STROBE_AT + STROBE_LATE
     lines.append(f"VSTB sstb 0 PULSE(0 {{vddd}} {STROBE_AT:.4e} 100p 100p {high:.4e} {PERIOD:.4e})")
     lines.append("RSTB sstb stb 100")
-    lines.append(f"VFORCE sforce 0 PWL(0 0 {PERIOD:.4e} 0 {PERIOD + 100e-12:.4e} {{vddd}}"
-                 f" {2 * PERIOD:.4e} {{vddd}} {2 * PERIOD + 100e-12:.4e} 0)")
+    # FORCE moves while the comparators are reset, after the strobe has fallen
+    first = PERIOD + STROBE_LATE + FORCE_AFTER_RESET
+    second = first + PERIOD
+    lines.append(f"VFORCE sforce 0 PWL(0 0 {first:.4e} 0 {first + 100e-12:.4e} {{vddd}}"
+                 f" {second:.4e} {{vddd}} {second + 100e-12:.4e} 0)")
     lines.append("RFORCE sforce force 200")
     lines.append("")
 
@@ -189,6 +201,9 @@ def timing_deck(header, netlist):
     vectors = ["v(stb)", "v(force)", "v(busp)", "v(busn)"]
     vectors += [f"v(sel{level})" for level in range(LEVELS)]
     vectors += [f"v(xdut.gn{level})" for level in range(LEVELS)]
+    vectors += [f"v(xdut.gp{level})" for level in range(LEVELS)]
+    vectors += [f"v(op{index})" for index in range(COMPARATORS)]
+    vectors += [f"v(on{index})" for index in range(COMPARATORS)]
     vectors += [f"v(n{node})" for node in range(1, 32)]
     ladder = ["let ladder_kohm = 0.5e-3 / abs(i(vrefp)[0])", "print ladder_kohm"]
     lines += control(vectors, TIMING_DATA, 3 * PERIOD, 10e-12, 20e-12, ["i(vrefp)"], ladder)
@@ -233,6 +248,8 @@ def tap_level(node):
 
 def crossing(data, name, threshold, start, rising=True):
     """First time after start at which name crosses threshold, or None."""
+    if name not in data:
+        raise spice.SimulationError(f"{name} is not in the data")
     time, value = data["time"], data[name]
     after = np.nonzero(time >= start)[0]
     if after.size < 2:
@@ -247,6 +264,28 @@ def crossing(data, name, threshold, start, rising=True):
     return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
+def low_levels(data, prefix, time, threshold):
+    return [level for level in range(LEVELS) if at(data, f"{prefix}{level})", time) < threshold]
+
+
+def flickers(data, start, stop, allowed, vddd):
+    """Levels other than allowed whose switch gates move a quarter of the supply
+    towards closing at any time from start to stop."""
+    window = (data["time"] >= start) & (data["time"] <= stop)
+    found = []
+    for level in range(LEVELS):
+        if level == allowed:
+            continue
+        for name in (f"v(xdut.gn{level})", f"v(xdut.gp{level})"):
+            if name not in data:
+                raise spice.SimulationError(f"{name} is not in the data")
+        gate_n = data[f"v(xdut.gn{level})"][window]
+        gate_p = data[f"v(xdut.gp{level})"][window]
+        if gate_n.max(initial=0.0) > FLICKER * vddd or gate_p.min(initial=vddd) < (1 - FLICKER) * vddd:
+            found.append(level)
+    return found
+
+
 def check(data, slots, vddd):
     """Failures as text, one for each slot that goes wrong."""
     failures = []
@@ -259,7 +298,7 @@ def check(data, slots, vddd):
         # reset: no tap, SEL still holds the last level
         reset_time = start + WORD_AT - 0.1e-9
         if slot:
-            if high_levels(data, "v(xdut.gn", reset_time, half):
+            if high_levels(data, "v(xdut.gn", reset_time, half) or low_levels(data, "v(xdut.gp", reset_time, half):
                 failures.append(f"{name}: tap while reset")
             if held is not None and high_levels(data, "v(sel", reset_time, half) != [held]:
                 failures.append(f"{name}: SEL did not hold {held} through the reset")
@@ -268,6 +307,7 @@ def check(data, slots, vddd):
         settled = start + SLOT - 0.2e-9
         selected = high_levels(data, "v(sel", settled, half)
         closed = high_levels(data, "v(xdut.gn", settled, half)
+        closed_p = low_levels(data, "v(xdut.gp", settled, half)
         if len(selected) != 1:
             failures.append(f"{name}: SEL {selected}")
             held = None
@@ -277,9 +317,12 @@ def check(data, slots, vddd):
         if abs(level - fired) > 1 or (bits == clean_word(fired) and level != fired):
             failures.append(f"{name}: SEL {level} for {fired} fired")
         expected = MID_LEVEL if forced else level
-        if closed != [expected]:
-            failures.append(f"{name}: taps {closed}, expected {expected}")
+        if closed != [expected] or closed_p != [expected]:
+            failures.append(f"{name}: taps {closed} and {closed_p}, expected {expected}")
             continue
+        wrong = flickers(data, start + 0.5e-9, start + SLOT, expected, vddd)
+        if wrong:
+            failures.append(f"{name}: taps {wrong} moved while the word resolved")
         for bus, node in zip(("v(busp)", "v(busn)"), bus_nodes(expected)):
             error = abs(at(data, bus, settled) - tap_level(node))
             if error > 2e-3:
@@ -291,7 +334,7 @@ def timing(data, vddd):
     """Figures of the timing deck. Raises when an edge is missing."""
     half = vddd / 2
     figures, failures = {}, []
-    closes = []
+    closes, closes_p, decodes = [], [], []
     decided = high_levels(data, "v(sel", STROBE_AT + 8e-9, half)
     if len(decided) != 1:
         raise spice.SimulationError(f"SEL {decided} after the first strobe")
@@ -303,7 +346,21 @@ def timing(data, vddd):
         close = crossing(data, f"v(xdut.gn{level})", half, edge - 1e-9)
         if strobe_rise is None or close is None:
             raise spice.SimulationError(f"strobe {strobe}: no strobe or no tap {level}")
+        close_p = crossing(data, f"v(xdut.gp{level})", half, edge - 1e-9, rising=False)
+        if close_p is None:
+            raise spice.SimulationError(f"strobe {strobe}: PMOS switch of tap {level} never closes")
         closes.append(close - strobe_rise)
+        closes_p.append(close_p - strobe_rise)
+
+        # last comparator output to the tap, whichever rail each comparator drives
+        resolved = []
+        for index in range(COMPARATORS):
+            rails = [crossing(data, f"v({rail}{index})", half, edge - 1e-9) for rail in ("op", "on")]
+            rails = [time for time in rails if time is not None]
+            if not rails:
+                raise spice.SimulationError(f"strobe {strobe}: comparator {index} never resolves")
+            resolved.append(min(rails))
+        decodes.append(close - max(resolved))
 
         # one tap a side, and none while reset
         before = edge - 0.5e-9
@@ -341,6 +398,10 @@ def timing(data, vddd):
     figures["tap_delay_ns"] = closes[2] * 1e9
     figures["tap_delay_forced_ns"] = closes[1] * 1e9
     figures["tap_delay_skew_ns"] = abs(closes[1] - closes[2]) * 1e9
+    figures["tap_delay_gp_ns"] = closes_p[2] * 1e9
+    figures["tap_delay_gp_forced_ns"] = closes_p[1] * 1e9
+    figures["decode_delay_ns"] = decodes[2] * 1e9
+    figures["decode_delay_forced_ns"] = decodes[1] * 1e9
     figures["ladder_error_mv"] = max(figures[f"ladder_error_mv_{strobe}"] for strobe in range(3))
     figures["bus_error_mv"] = max(figures[f"bus_error_mv_{strobe}"] for strobe in range(3))
     figures["bus_differential_error_mv"] = max(figures[f"bus_differential_error_mv_{strobe}"]
@@ -384,7 +445,7 @@ def simulate():
 
 def launch(corner, part):
     """Run this module through signoff sim at one corner, from the project root.
-    part "timing" leaves out the bubble deck, which takes about a quarter of an hour."""
+    part "timing" leaves out the bubble deck, which takes about ten minutes at tt."""
     folder = ROOT / "build" / "tapsel_bubbles"
     folder.mkdir(parents=True, exist_ok=True)
     config = folder / "tapsel_bubbles.toml"

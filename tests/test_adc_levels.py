@@ -9,6 +9,10 @@ sys.path.insert(0, str(Path(__file__).parent / "cases"))
 from adc_levels_record import write_record  # noqa: E402
 
 
+def write_overrange(path, codes):
+    return write_record(path, conversions=3, count=2, values=[-0.55, 0.55], codes=codes)
+
+
 def judge(path, vddd=1.2):
     return adc_levels.judge(adc_levels.read_record(path), vddd)
 
@@ -84,7 +88,7 @@ def halves(tmp_path, offsets=None, power=("1.5", "1.7")):
     for first, watts in zip((0, 8), power):
         folder = tmp_path / f"levels_{first:02d}"
         folder.mkdir()
-        write_record(folder / "adc_levels.txt", offsets, conversions=10, first=first, count=8)
+        write_record(folder / "adc_levels.txt", offsets, conversions=9, first=first, count=8)
         runs.append((first, folder, f"analog_mw = 1.0\npower_mw = {watts}\n"))
     return runs
 
@@ -120,3 +124,19 @@ def test_deck_sets_the_half_and_the_rate():
     assert ".param first = 8" in text and ".param fclk = 50000000.0" in text
     assert "$ROOT" not in text
     assert text.splitlines()[1] == ".include /h.spice"
+
+
+def test_overrange_codes_are_clamped(tmp_path):
+    from tafcyc import adc_overrange
+    path = tmp_path / "over.txt"
+    write_overrange(path, [0, 511])
+    results = adc_overrange.judge(adc_levels.read_record(path), 1.2)
+    assert [(code, ideal) for _, code, ideal, _ in results] == [(0, 0), (511, 511)]
+
+
+def test_a_wrapped_overrange_code_is_an_error(tmp_path):
+    from tafcyc import adc_overrange
+    path = tmp_path / "wrapped.txt"
+    write_overrange(path, [511, 511])
+    results = adc_overrange.judge(adc_levels.read_record(path), 1.2)
+    assert results[0][3] == 511

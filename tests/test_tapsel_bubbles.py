@@ -52,6 +52,7 @@ def synthetic(slots, chosen, closed):
     for level in range(bubbles.LEVELS):
         data[f"v(sel{level})"] = VDDD * (held == level)
         data[f"v(xdut.gn{level})"] = VDDD * (active & (np.array(closed)[slot_of] == level))
+        data[f"v(xdut.gp{level})"] = VDDD - data[f"v(xdut.gn{level})"]
     busp = np.array([bubbles.tap_level(bubbles.bus_nodes(level)[0]) for level in closed])[slot_of]
     busn = np.array([bubbles.tap_level(bubbles.bus_nodes(level)[1]) for level in closed])[slot_of]
     data["v(busp)"], data["v(busn)"] = busp, busn
@@ -98,6 +99,37 @@ def test_tap_in_the_reset_fails():
     assert any("reset" in line for line in bubbles.check(data, slots, VDDD))
 
 
+def test_pmos_tap_in_the_reset_fails():
+    slots = [(bubbles.clean_word(fired), False, fired) for fired in (3, 9)]
+    data = synthetic(slots, [3, 9], [3, 9])
+    reset = (data["time"] >= bubbles.SLOT) & (data["time"] <= bubbles.SLOT + bubbles.WORD_AT)
+    data["v(xdut.gp3)"][reset] = 0.0
+    assert any("reset" in line for line in bubbles.check(data, slots, VDDD))
+
+
+def test_flicker_while_the_word_resolves_fails():
+    slots = [(bubbles.clean_word(fired), False, fired) for fired in (3, 9)]
+    data = synthetic(slots, [3, 9], [3, 9])
+    time = data["time"]
+    start = bubbles.SLOT + bubbles.WORD_AT
+    glitch = np.array([start + 0.05e-9, start + 0.1e-9, start + 0.15e-9])
+    order = np.argsort(np.concatenate([time, glitch]))
+    for name in list(data):
+        values = np.concatenate([data[name], np.interp(glitch, time, data[name])])
+        data[name] = values[order]
+    data["v(xdut.gn8)"][np.isclose(data["time"], start + 0.1e-9, rtol=0, atol=1e-15)] = 0.5 * VDDD
+    failures = bubbles.check(data, slots, VDDD)
+    assert len(failures) == 1 and "[8]" in failures[0] and "slot 1" in failures[0]
+
+
+def test_resolve_order_is_scrambled():
+    delays = [bubbles.resolve_delay(index) for index in range(bubbles.COMPARATORS)]
+    for first in range(bubbles.COMPARATORS - 3):
+        window = delays[first:first + 4]
+        assert len(set(window)) == 4 and window != sorted(window)
+    assert max(delays) < bubbles.SLOT - bubbles.WORD_AT - 2e-9
+
+
 def test_reference_nodes_follow_the_threshold():
     assert bubbles.reference_nodes(13) == (29, 3)
     assert bubbles.reference_nodes(0) == (3, 29)
@@ -126,11 +158,19 @@ def timing_data(forced_delay, sel_drop):
     for level in range(bubbles.LEVELS):
         data[f"v(xdut.gn{level})"] = np.zeros_like(time)
         data[f"v(sel{level})"] = np.zeros_like(time)
+    for index in range(bubbles.COMPARATORS):
+        data[f"v(op{index})"] = np.zeros_like(time)
+        data[f"v(on{index})"] = np.zeros_like(time)
     for strobe, level in enumerate((9, bubbles.MID_LEVEL, 9)):
         delay = forced_delay if strobe == 1 else 1e-9
         start = strobe * bubbles.PERIOD + bubbles.STROBE_AT + delay
         closed = (time >= start) & (time < (strobe + 1) * bubbles.PERIOD + bubbles.STROBE_LATE)
         data[f"v(xdut.gn{level})"][closed] = VDDD
+        resolved = (time >= start - 0.4e-9) & (time < (strobe + 1) * bubbles.PERIOD + bubbles.STROBE_LATE)
+        for index in range(bubbles.COMPARATORS):
+            data[f"v({'op' if index < 9 else 'on'}{index})"][resolved] = VDDD
+    for level in range(bubbles.LEVELS):
+        data[f"v(xdut.gp{level})"] = VDDD - data[f"v(xdut.gn{level})"]
     data[f"v(sel{9})"][time >= bubbles.STROBE_AT + 1e-9] = VDDD
     data[f"v(sel{9})"][(time >= fall + sel_drop) & (time < fall + sel_drop + 0.2e-9)] = 0.0
     for name, node in (("v(busp)", 2 + 2 * 9), ("v(busn)", 30 - 2 * 9)):
@@ -149,10 +189,19 @@ def test_timing_figures():
     assert figures["tap_delay_skew_ns"] == pytest.approx(0.3, abs=0.03)
     assert figures["sel_hold_ns"] == pytest.approx(5.0, abs=0.1)
     assert figures["ladder_error_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["decode_delay_ns"] == pytest.approx(0.4, abs=0.03)
+    assert figures["tap_delay_gp_ns"] == pytest.approx(1.0, abs=0.03)
 
 
 def test_timing_without_a_tap_raises():
     data = timing_data(1e-9, 5e-9)
     data[f"v(xdut.gn{bubbles.MID_LEVEL})"][:] = 0.0
+    with pytest.raises(spice.SimulationError):
+        bubbles.timing(data, VDDD)
+
+
+def test_timing_without_comparator_outputs_raises():
+    data = timing_data(1e-9, 5e-9)
+    del data["v(on4)"]
     with pytest.raises(spice.SimulationError):
         bubbles.timing(data, VDDD)

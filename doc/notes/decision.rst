@@ -116,3 +116,89 @@ is common mode, because every comparator kicks the ladder the same way, and
 the differential error on the bus pair was about 0.6 mV at that time. The
 tap switches closed 3.3 ns after the strobe at typical, which leaves less
 settling time than planned. Both are open.
+
+Tap selector rebuilt at transistor level
+----------------------------------------
+
+The tap selector built from kit cells had 1318 transistors, about half of the
+whole converter, and took about 2 ns from the last comparator output to the tap
+switch. It is now hand-written static CMOS with 449 transistors, 60 of them in
+the tap switches. The decoder works on both comparator rails: level k is chosen
+by OP(k-2), ON(k+1) and the pair k-1, k disagreeing, which is the edge of the
+majority-of-three thermometer. A comparator in reset drives neither rail, so a
+partly resolved word can only pull down the level of the final word. This
+replaces the global valid gate, the delay cells that held the word through the
+reset, and the FORCE latch. SEL comes from a set and clear latch per level, set
+by its decoder output and cleared by a short pulse when the next word has a
+level.
+
+We checked the claim that no wrong tap moves by resolving the comparators of
+every bubble word in a scrambled order, up to 0.6 ns apart, and by flagging any
+other switch gate that moves a quarter of the supply.
+
+Forced mid tap late
+-------------------
+
+In the first cut the forced mid tap closed 0.20 ns after a decided tap at
+typical and 0.18 ns at slow. A decided level needs one gate after its decoder,
+while the forced tap needs the OR of all levels (DONE) and a NAND with FORCE
+before the mid tap's own gate. DONE was a single wired OR of fifteen 1u PMOS,
+and most of its capacitance was their drains. We split it into three wired ORs
+of five 3u PMOS, which the NAND with FORCE takes in one gate, and widened that
+NAND. The skew is now 0.05 ns at fast, 0.07 ns at typical and 0.12 ns at slow.
+
+The forced tap also opened late, 0.95 ns after the comparators reset at slow
+against 0.25 ns for a decided tap, because DONE was pulled down by a 0.4u NMOS
+and MIDX rose through three 1.5u PMOS in series. The bubble deck's resets are
+1 ns long, so every forced word at slow began with the mid tap still closed.
+With 0.8u pull-downs on DONE and 3u PMOS in MIDX it opens after about 0.7 ns.
+The 0.8u pull-downs still lose clearly against the 3u pull-ups of DONE. The
+extra capacitance moved the forced close at slow from 0.10 ns to 0.12 ns after
+a decided tap.
+
+FORCE is no longer latched
+--------------------------
+
+FORCE goes straight to the tap drivers. It has to change only while the
+comparators are reset, otherwise the closed tap is swapped during the word.
+Note that the sequencer changes FORCE at the phase edge that ends the third
+decision, about 2 ns before the strobe falls, so in the conversion where the
+test mode starts or stops the third decision's tap moves to or from the mid tap
+for that time. The third residue is not amplified, so the code is not
+affected.
+
+SEL after power-up
+------------------
+
+The SEL latches come up in whatever state the operating point gives them, so
+SEL is not one-hot until the first word has been decided. DONE is pulled low
+while comparator 7 is reset, so the first word still makes the clear pulse.
+
+SEL not cleared at slow
+-----------------------
+
+The first SEL latch was ratioed: a 1u set PMOS against a 0.3u/0.5u clear NMOS,
+so that the chosen level survives the clear pulse. At slow the clear NMOS only
+pulled SEL down to about 0.5 V within the pulse, the keeper pulled it back, and
+SEL filled up with every level that had been chosen. The clear path is now a
+0.5u NMOS on the pulse in series with a 0.5u NMOS on EB(k), so it only acts on
+levels that are not chosen and never fights the set PMOS. This costs one
+transistor a level.
+
+Shared FORCE PMOS lifted a tap gate
+-----------------------------------
+
+The fourteen NOR gates that make GN(k) share one PMOS on FORCE, whose drain is
+RUN. With FORCE high, RUN floated at the supply, and in the first forced word
+the decided level's PMOS shared that charge onto its GN, which rose by more
+than a quarter of the supply while the mid tap was closing. RUN is now pulled
+low by a 0.5u NMOS on FORCE.
+
+Bubble slots too short for the bus
+----------------------------------
+
+With the comparators resolving up to 0.6 ns apart, the bus had less than 2 ns
+to settle within a 4 ns slot, and many words missed the 2 mV bus check by 2 to
+13 mV. The bus time constant with the 0.5 pF load is about 0.55 ns, so a step
+across the whole ladder needs about 3 ns. The slots are 6 ns again.
+

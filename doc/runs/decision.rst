@@ -2,8 +2,9 @@ Decision path runs outside CI
 =============================
 
 These runs were made on the schematics (comparator with 16u/0.6u input
-devices and a 4u/0.5u NMOS latch pair, tapsel with latched SEL and FORCE) with
-`signoff sim` from the project root. Each figure is from the schematic.
+devices and a 4u/0.5u NMOS latch pair, and the transistor-level tapsel with its
+dual-rail decoder) with `signoff sim` from the project root. Each figure is from
+the schematic.
 
 Comparator offset
 -----------------
@@ -48,42 +49,63 @@ gives about 0.01 mV there.
 Tap selector timing and ladder
 ------------------------------
 
-Command: ``python3 -m tafcyc.tapsel_bubbles tt``, folder
-build/tapsel_bubbles/tt_all. The timing deck puts the fourteen comparators,
-the ladder and tapsel together, with the S/H output at +140 mV through 300 ohm
-and 1 pF a side, and coupling capacitors of 0.6 pF whose bottom plates follow
-VSH until the strobe. Three strobes are run: FORCE low, FORCE high, FORCE low.
+Command: ``python3 -m tafcyc.tapsel_bubbles CORNER`` (tt and slow, folders
+build/tapsel_bubbles/tt_all and slow_all) and ``python3 -m
+tafcyc.tapsel_bubbles fast timing`` (folder build/tapsel_bubbles/fast_timing).
+The timing deck puts the fourteen comparators, the ladder and tapsel together, with
+the S/H output at +140 mV through 300 ohm and 1 pF a side, and coupling
+capacitors of 0.6 pF whose bottom plates follow VSH until the strobe. The strobe
+is high from 15 ns to 2 ns after the next phase edge. Three strobes are run with
+FORCE low, high and low, and FORCE moves 1 ns after the strobe falls. Delays are
+to the half-supply crossing of the switch gate.
 
-==================================================  ==========
-Figure (tt)                                         Value
-==================================================  ==========
-decided level (ideal 9, comparator 9 fired)          10
-strobe to tap switch, FORCE low (third strobe)       3.29 ns
-strobe to tap switch, FORCE high                     3.23 ns
-difference                                           0.06 ns
-strobe to tap switch, first strobe after power-up    3.47 ns
-SEL held after the strobe falls (until next word)    17.3 ns
-ladder total                                         3.05 kOhm
-worst ladder node error 1.5 ns after the switches    13.5 mV
-worst bus error 1.5 ns after the switches            15.4 mV
-bus differential error 1.5 ns after the switches     1.7 mV
-==================================================  ==========
+==========================================================  ======  ======  ======
+Figure                                                      tt      slow    fast
+==========================================================  ======  ======  ======
+decided level (ideal 9)                                     10      10      11
+strobe to NMOS switch gate, decided tap (ns)                1.71    4.01    1.19
+strobe to PMOS switch gate, decided tap (ns)                1.81    4.17    1.26
+last comparator output to NMOS switch gate (ns)             0.25    0.39    0.18
+strobe to NMOS switch gate, forced mid tap (ns)             1.79    4.14    1.24
+forced minus decided (ns)                                   0.07    0.12    0.05
+strobe to NMOS switch gate, first strobe after power-up     1.89    4.14    1.17
+SEL held after the strobe falls (ns)                        47.8    47.8    47.8
+ladder total (kOhm)                                         3.05    3.30    2.79
+worst ladder node error 1.5 ns after the switch (mV)        39.7    9.6     73.0
+worst bus error 1.5 ns after the switch (mV)                42.6    32.7    74.4
+bus differential error 1.5 ns after the switch (mV)         2.8     58.1    2.6
+==========================================================  ======  ======  ======
 
-FORCE closes the mid tap at the same time as a normal decision closes its
-tap, and SEL is unchanged by it. SEL now holds from the decision to the next
-word, far beyond the 1 ns after the phase edge that the sequencer needs. No
-tap was closed 0.5 ns before any strobe. Note that the taps open about 1 ns
-after the strobe falls, so if the bottom plates start sampling VSH at the
-phase edge, a tap and VSH are connected for that time.
+The tap selector built from kit cells took 3.29 ns from the strobe to the switch
+at typical in the same deck (with the strobe falling 0.3 ns after the phase
+edge), about 2 ns of it after the comparators. The decoder now adds 0.25 ns.
+SEL is unchanged by FORCE and held until the next word, which here is the end
+of the run. No tap was closed 0.5 ns before any strobe.
 
-The ladder misses its 0.2 mV recovery by far. The error is the comparators'
-strobe kick on the ladder rather than the coupling capacitor charge, and it
-is mostly common mode.
+Because the taps close about 1.6 ns sooner, the ladder is read while the
+comparators' strobe kick is still on it. The worst node is 40 mV off at typical
+and 73 mV at fast 1.5 ns after the switch, mostly common mode, and the
+differential bus error is 2.8 mV at typical. At slow the comparators take about
+3.6 ns, so the kick has mostly gone by then. The 58 mV of differential error at
+slow is the forced mid tap, where both buses move 70 mV to 0.6 V through
+switches that are near threshold at 1.08 V. The switches are the same size as
+before.
 
 One-bubble words
 ----------------
 
-The same command then runs the 240 clean, one-bubble and forced words through tapsel
-alone. That deck had not finished when this record was written, so the
-one-bubble result for the present tapsel is still open. The earlier tapsel,
-with SEL dropping at the reset, passed all 240 words at tt.
+The same full runs then drive tapsel alone with the 15 clean words, the 210
+one-bubble words and the 15 clean words with FORCE high, 6 ns a word. Within a
+word the comparators resolve at four times 0.2 ns apart, so that any four
+neighbours resolve out of order. Each word is checked for SEL against the fired
+count, for exactly one NMOS and one PMOS switch gate at that level (the mid tap
+when forced), for both buses within 2 mV of their ladder nodes, for SEL holding
+and no tap through the reset, and for no other switch gate moving by a quarter
+of the supply at any time in the word.
+
+At tt all 240 words pass. At slow, run as an extra, every word has the right
+SEL and exactly the right tap, no other gate moves and nothing closes in the
+reset, but 87 words miss the 2 mV bus check at the end of their slot, by up to
+54.5 mV. The bus settles slowly there because both switch devices sit near
+threshold at 1.08 V, which is a matter of the switch size and not of the
+decoder. A 2 mV bus at slow needs longer slots in the deck.
