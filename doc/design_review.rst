@@ -31,15 +31,17 @@ Findings of the first round
      - blocks trim_testmode
      - The tester takes G = (v1a - v1b)/(v2a - v2b) from comparator 7's first and second
        decisions at both reference polarities, so k, the offsets and the ladder span cancel.
-     - trim_testmode (not built yet, listed in signoff/pending)
+     - tests/test_trim_tester.py checks the ratio, with the sign, on crossings around an offset;
+       trim_testmode on the core with comparator 7's reference moved is not built yet (listed)
    * - R3
      - At 0.2 % a code and -4 % untrimmed gain, code 31 reaches only 7.910. A fixed 0.3 % divisor
        mis-steps by two codes, and a code above 31 wraps.
      - blocks residue_gain and trim_testmode
      - Steps of 0.3 % +- 0.05 %, monotonic; untrimmed gain within +-3 % at every corner; the tester
        refines with the measured slope, clamps to 0..31 and checks the neighbour.
-     - resamp_trim prints the gain at codes 0, 16 and 31 and the smallest step. The tester's
-       arithmetic test comes with trim_testmode (listed).
+     - resamp_trim prints the gain at codes 0, 16 and 31 and the smallest and largest step;
+       tests/test_trim_tester.py runs the search at G = 7.68 and 8.32 with 0.2 % and 0.4 % steps
+       and on the uneven steps of the schematic, and lands within one step of the best code
    * - R4
      - Plain bisection needs about 34 conversions a corner, over 15 min of CPU.
      - blocks the CI time budget
@@ -123,14 +125,15 @@ Findings of the second round
        STB.
      - wrong codes in silicon
      - clkgen retimes every phase on CLK from NEXT_PHASE, which the sequencer gives a clock early.
-       SEL stays valid until STB falls, about 2 ns after the capture edge (clkgen_timing prints
-       strobe_hold_ns). The converter benches give the sequencer's outputs 0.3 ns of delay.
+       tapsel holds SEL from a decision until the next word is decided, about 15 ns after the
+       capture edge. The converter benches give the sequencer's outputs 0.3 ns of delay.
      - clkgen_timing and adc_levels; the same interface delays go into the STA constraints of
        logic_flow (not built yet, listed)
    * - R14
      - FORCE that closes the mid tap at STB gives the amplifier about 1.5 ns more than a decision
        does, so the tester trims about 1 % low.
      - blocks trim_testmode
-     - FORCE replaces the selected tap only when the comparator word is valid, through the same
-       gating as a decision. The reference code comes from normal conversions with TEST = 0.
-     - tapsel timing with FORCE off and on (see doc/notes/decision.rst); trim_testmode (listed)
+     - FORCE replaces the selected tap only once a level is decided, through the same decoder
+       outputs as a decision. The reference code comes from normal conversions with TEST = 0.
+     - ``make tapsel-bubbles`` times the tap with FORCE off and on: 0.07 ns apart at tt, 0.12 ns
+       at slow and 0.05 ns at fast (doc/runs/decision.rst); trim_testmode (listed)

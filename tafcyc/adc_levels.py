@@ -173,7 +173,7 @@ def main():
         print(f"ideal_{index:02d} = {ideal}")
     print(f"max_code_error_lsb = {max(abs(error) for *_, error in results)}")
     print(f"rms_code_error_lsb = {math.sqrt(sum(e * e for *_, e in results) / len(results)):.4f}")
-    print(f"power_mw = {sum(power) / len(power):.4f}")
+    print(f"power_mw = {power:.4f}")
     return 0
 
 

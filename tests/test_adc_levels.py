@@ -140,3 +140,13 @@ def test_a_wrapped_overrange_code_is_an_error(tmp_path):
     write_overrange(path, [511, 511])
     results = adc_overrange.judge(adc_levels.read_record(path), 1.2)
     assert results[0][3] == 511
+
+
+def test_main_prints_codes_and_power(tmp_path, monkeypatch, capsys):
+    runs = halves(tmp_path, {4: 2})
+    monkeypatch.setattr(adc_levels, "simulate", lambda env, fclk: runs)
+    monkeypatch.setattr(adc_levels.spice, "environment", lambda: {"folder": tmp_path})
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert adc_levels.main() == 0
+    out = capsys.readouterr().out
+    assert "max_code_error_lsb = 2" in out and "power_mw = 1.6000" in out
