@@ -7,7 +7,7 @@
 .param first_step = 32m
 .param period = 25n
 .param strobe_at = 15n
-.param strobe_late = 0.3n
+.param strobe_late = 2n
 .param overdrive = 2m
 
 * supplies and reference
@@ -25,12 +25,26 @@ Xdut inp inn n17 n15 clk outp outn vdda 0 comparator
 Xdut inp inn n29 n3 clk outp outn vdda 0 comparator
 .endif
 
-* tapsel inputs as the load
-Xvalid valid outp outn vddd 0 sg13g2_or2_1
-Xtherm therm outp late vddd 0 sg13g2_or2_1
-Xhold late outp vddd 0 sg13g2_dlygate4sd3_1
+* tapsel load, three decoder gates on each output and comparator 7's NOR
+.subckt gate_load in vdd vss wn=1u wp=0.5u
+XMN out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34p/1u} as={wn*0.34p/1u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMP out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34p/1u} as={wp*0.34p/1u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+Cout out vss 1f
+.ends gate_load
+.subckt three_gates in vdd vss
+Xg1 in vdd vss gate_load
+Xg2 in vdd vss gate_load
+Xg3 in vdd vss gate_load
+Cwire in vss 3f
+.ends three_gates
+Xloadp outp vddd 0 three_gates
+Xloadn outn vddd 0 three_gates
+.if (comp_index == 7)
+Xnorp outp vddd 0 gate_load wn=0.3u wp=0.5u
+Xnorn outn vddd 0 gate_load wn=0.3u wp=0.5u
+.endif
 
-* strobe as clkgen makes it, high from 15 ns to a little after the next phase edge
+* strobe as clkgen makes it, high from 15 ns to 2 ns after the next phase edge
 VCLK sclk 0 PULSE(0 {vddd} {strobe_at} 100p 100p {period - strobe_at + strobe_late - 100p} {period})
 RCLK sclk clk 200
 

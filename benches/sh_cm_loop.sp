@@ -1,4 +1,4 @@
-S/H op-amp common-mode feedback loop gain in hold
+S/H op-amp common-mode loop gain in hold, from the output impedance
 
 * Supplies and references
 vdda vdda 0 {vdd}
@@ -17,8 +17,7 @@ rresp res_s resp 2k
 rresn res_s resn 2k
 
 * Hold configuration as in P1
-* Pair A is flipped around the op-amp and pair B samples the residue input. Pair B must not
-* float, because its plates then have no DC path at the cold corner.
+* Pair B samples the residue input, because floating plates have no DC path at the cold corner.
 va_h a_h 0 {vddd}
 vb_h b_h 0 0
 va_se a_se 0 0
@@ -28,24 +27,17 @@ vb_se b_se 0 {vddd}
 vb_sr b_sr 0 {vddd}
 vb_rst b_rst 0 0
 xcaps vinp vinn resp resn platep platen vshp vshn vcmi vcm a_se a_sv a_sr a_h b_se b_sr b_h b_rst vddd 0 sh_caps
-xop platep platen vshp vshn vcm ibn vdda 0 sh_opamp cmbreak=1
+xop platep platen vshp vshn vcm ibn vdda 0 sh_opamp
 
 * Plate bias
 * The plates float in hold, so 1 GOhm sets their DC from the hold common mode. The sources
-* also close a DC-only differential loop that holds the outputs balanced, because the
+* also close a DC-only differential loop that keeps the outputs balanced, because the
 * operating point does not converge with the op-amp open at DC.
 vplate plate_cm 0 0.3
 bplp plate_bp 0 v = v(plate_cm) - 0.5*(v(vshp) - v(vshn))
 bpln plate_bn 0 v = v(plate_cm) + 0.5*(v(vshp) - v(vshn))
 rbp platep plate_bp 1e9
 rbn platen plate_bn 1e9
-
-* Loop break at the error amplifier's gate
-* The cell opens its sense-to-gate connection with cmbreak=1 and keeps a replica gate on the
-* sense node. The inductor keeps the DC path, the capacitor drives the gate.
-lcm xop.cms xop.cmg 1e9
-ccm drive_cm xop.cmg 1
-vcmdrive drive_cm 0 dc 0 ac 1
 
 * Loads: resamp coupling capacitors through their switches, comparators and wire
 vgate gate_s 0 0.45
@@ -59,69 +51,90 @@ xccp gatep_ra ccp cap_cmim w=19.15e-6 l=19.15e-6
 xccn gaten_ra ccn cap_cmim w=19.15e-6 l=19.15e-6
 cbpp ccp 0 16f
 cbpn ccn 0 16f
-* 14 comparator inputs at 15 fF each in reset, and 50 fF of wire
-clp vshp 0 260f
-cln vshn 0 260f
+* 14 comparator inputs at 45 fF each, and 50 fF of wire
+clp vshp 0 680f
+cln vshn 0 680f
+
+* Common-mode test current into both outputs
+iinjp 0 vshp dc 0 ac 1
+iinjn 0 vshn dc 0 ac 1
+
+* Loop break
+* The loop cannot be opened inside the cell, so we measure the output impedance as it is and
+* with the first-stage outputs (x1, x2) held by large capacitors. Every common-mode loop passes
+* through them, the CMFB as well as the positive path from the outputs through the hold
+* capacitors to the input pair and its tail. With x held the circuit has no loop left, and with
+* the outputs shorted no loop has a signal, so Blackman's relation gives the whole common-mode
+* loop gain as T = Zheld/Zclosed - 1, and its Bode margin is exact.
+cheldp xop.x1 0 1e-18
+cheldn xop.x2 0 1e-18
 
 .control
-save v(xop.cms) v(xop.cmg)
+save vshp vshn
 
-* Input hold at 0.3 V (ac1), residue hold at 0.4 V (ac2)
+* Input hold at 0.3 V (ac1, ac2), residue hold at 0.4 V (ac3, ac4)
 alter vplate dc = 0.3
+ac dec 40 10k 10g
+alter cheldp = 1
+alter cheldn = 1
 ac dec 40 10k 10g
 alter vplate dc = 0.4
+alter cheldp = 1e-18
+alter cheldn = 1e-18
+ac dec 40 10k 10g
+alter cheldp = 1
+alter cheldn = 1
 ac dec 40 10k 10g
 
-* CMFB alone (ac3), with the plates held so that the path through the hold capacitors is cut
-alter vplate dc = 0.3
-alter rbp = 1
-alter rbn = 1
-ac dec 40 10k 10g
+* Input hold
+setplot ac2
+let zheld = (v(vshp) + v(vshn))/2
+setplot ac1
+let zclosed = (v(vshp) + v(vshn))/2
+let tloop = ac2.zheld/zclosed - 1
+let tmag = mag(tloop)
+let tdeg = 180/pi*cph(tloop)
+let t_real = real(tloop)
+meas ac unity when tmag=1 fall=1
+meas ac phase find tdeg when tmag=1 fall=1
+meas ac low find tmag at=10k
+meas ac real_low find t_real at=10k
+meas ac peak max tmag
+let margin = 180 + phase
 
-* The loop gain must be positive at low frequency and its phase must lag. Otherwise the path from
-* the output common mode through the hold capacitors to the tail outweighs the CMFB, the broken
-* loop is unstable on its own and a Bode margin means nothing, so no figure is printed.
-foreach case ac1 ac2 ac3
-  setplot $case
-  let loop = -v(xop.cms)/v(xop.cmg)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac loop_low find loop_db at=10k
-  meas ac phase_low find loop_deg at=10k
-  let loop_real = real(loop)
-  meas ac real_low find loop_real at=10k
-  meas ac unity_hz when loop_db=0 fall=1
-  meas ac phase_unity find loop_deg at=unity_hz
-  let margin = 180 + phase_unity - phase_low
-  let lag_ok = 0
-  if phase_unity < phase_low
-    let lag_ok = 1
-  end
-  print loop_low phase_low real_low unity_hz margin lag_ok
-end
-let cmfb_alone_pm_deg = ac3.margin
-print cmfb_alone_pm_deg
+* Residue hold
+setplot ac4
+let zheld = (v(vshp) + v(vshn))/2
+setplot ac3
+let zclosed = (v(vshp) + v(vshn))/2
+let tloop = ac4.zheld/zclosed - 1
+let tmag = mag(tloop)
+let tdeg = 180/pi*cph(tloop)
+let t_real = real(tloop)
+meas ac unity when tmag=1 fall=1
+meas ac phase find tdeg when tmag=1 fall=1
+meas ac low find tmag at=10k
+meas ac real_low find t_real at=10k
+meas ac peak max tmag
+let margin = 180 + phase
 
-if ac1.real_low > 0 and ac1.lag_ok > 0
-  if ac2.real_low > 0 and ac2.lag_ok > 0
-    let phase_margin_deg = ac1.margin
-    if ac2.margin < phase_margin_deg
-      let phase_margin_deg = ac2.margin
-    end
-    let unity_gain_mhz = ac1.unity_hz/1e6
-    if ac2.unity_hz < ac1.unity_hz
-      let unity_gain_mhz = ac2.unity_hz/1e6
-    end
-    let loop_low_db = ac1.loop_low
-    if ac2.loop_low < loop_low_db
-      let loop_low_db = ac2.loop_low
-    end
-    print phase_margin_deg unity_gain_mhz loop_low_db
+* A loop gain that is negative or peaks far above its low-frequency value means a broken
+* measurement or a loop that crosses 0 dB more than once, so no figure is printed then.
+let margin_input = ac1.margin
+let margin_residue = ac3.margin
+let unity_gain_mhz = min(ac1.unity, ac3.unity)/1e6
+let loop_low_db = 20*log10(min(ac1.low, ac3.low))
+let peak_over_low_db = 20*log10(max(ac1.peak/ac1.low, ac3.peak/ac3.low))
+print margin_input margin_residue unity_gain_mhz loop_low_db peak_over_low_db
+if ac1.real_low > 0 and ac3.real_low > 0
+  if peak_over_low_db < 1
+    let phase_margin_deg = min(margin_input, margin_residue)
+    print phase_margin_deg
   else
-    echo "error: common-mode loop gain in the residue hold is negative at low frequency or has no phase lag"
+    echo "error: the common-mode loop gain peaks above its low-frequency value"
   end
 else
-  echo "error: common-mode loop gain in the input hold is negative at low frequency or has no phase lag"
+  echo "error: the common-mode loop is not negative feedback at low frequency"
 end
 .endc
 .end

@@ -54,8 +54,8 @@ vdn drive_n 0 dc 0 ac 0.5 180
 * A replica op-amp with the same output load, AC-coupled to the plates and biased on its own.
 xrep repip repin repp repn vcm ibn_rep vdda 0 sh_opamp
 ibn_rep 0 ibn_rep 10u
-crepp repp 0 1.3p
-crepn repn 0 1.3p
+crepp repp 0 1.7p
+crepn repn 0 1.7p
 ccrp platep repip 1
 ccrn platen repin 1
 brep_p rep_bp 0 v = v(plate_cm) - 0.5*(v(repp) - v(repn))
@@ -77,9 +77,9 @@ xccp gatep_ra ccp cap_cmim w=19.15e-6 l=19.15e-6
 xccn gaten_ra ccn cap_cmim w=19.15e-6 l=19.15e-6
 cbpp ccp 0 16f
 cbpn ccn 0 16f
-* 14 comparator inputs at 15 fF each in reset, and 50 fF of wire
-clp vshp 0 260f
-cln vshn 0 260f
+* 14 comparator inputs at 45 fF each, and 50 fF of wire
+clp vshp 0 680f
+cln vshn 0 680f
 
 .control
 save v(platep) v(platen) v(gatep) v(gaten) v(repp) v(repn) v(repip) v(repin)

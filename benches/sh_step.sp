@@ -64,9 +64,9 @@ xccp gatep ccp cap_cmim w=19.15e-6 l=19.15e-6
 xccn gaten ccn cap_cmim w=19.15e-6 l=19.15e-6
 cbpp ccp 0 16f
 cbpn ccn 0 16f
-* 14 comparator inputs at 15 fF each in reset, and 50 fF of wire
-clp vshp 0 260f
-cln vshn 0 260f
+* 14 comparator inputs at 45 fF each, and 50 fF of wire
+clp vshp 0 680f
+cln vshn 0 680f
 
 .save v(vshp) v(vshn) v(vdda) v(xop.tail) i(vdda) @n.xop.xmpt.nsg13_lv_pmos[vdss]
 .tran 20p 110n 0 20p
@@ -74,6 +74,7 @@ cln vshn 0 260f
 .control
 run
 let vsh = v(vshp) - v(vshn)
+let cm_mv = 1000*((v(vshp) + v(vshn))/2 - 0.6)
 let vsd_tail = v(vdda) - v(xop.tail)
 let tail_margin = vsd_tail - @n.xop.xmpt.nsg13_lv_pmos[vdss]
 * P1 settles from the park to -0.5 V, final value 20 ns into P1
@@ -82,6 +83,11 @@ meas tran p1_final find vsh at=45n
 * P2 is the 1 V step to +0.5 V, final value 60 ns into P2
 meas tran p2_at14 find vsh at=64n
 meas tran p2_final find vsh at=110n
+* Common mode from 12 ns after each phase edge to the latest strobe
+meas tran cm_p1_max max cm_mv from=37n to=40.5n
+meas tran cm_p1_min min cm_mv from=37n to=40.5n
+meas tran cm_p2_max max cm_mv from=62n to=65.5n
+meas tran cm_p2_min min cm_mv from=62n to=65.5n
 meas tran tail_p0 find tail_margin at=24n
 meas tran tail_hold find tail_margin at=64n
 meas tran idd_park avg i(vdda) from=20n to=24n
@@ -90,10 +96,11 @@ let p2_error_mv = 1000*abs(p2_at14 - p2_final)
 let settle_error_mv = max(p1_error_mv, p2_error_mv)
 let tail_margin_p0_mv = 1000*tail_p0
 let tail_margin_hold_mv = 1000*tail_hold
+let cm_error_mv = max(max(abs(cm_p1_max), abs(cm_p1_min)), max(abs(cm_p2_max), abs(cm_p2_min)))
 let opamp_ua = -1e6*idd_park
 let opamp_mw = -1e3*idd_park*v(vdda)[0]
 let p1_final_v = p1_final
 let p2_final_v = p2_final
-print p1_error_mv p2_error_mv settle_error_mv tail_margin_p0_mv tail_margin_hold_mv opamp_ua opamp_mw p1_final_v p2_final_v
+print cm_p1_min cm_p1_max cm_p2_min cm_p2_max cm_error_mv p1_error_mv p2_error_mv settle_error_mv tail_margin_p0_mv tail_margin_hold_mv opamp_ua opamp_mw p1_final_v p2_final_v
 .endc
 .end

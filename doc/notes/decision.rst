@@ -202,3 +202,60 @@ to settle within a 4 ns slot, and many words missed the 2 mV bus check by 2 to
 13 mV. The bus time constant with the 0.5 pF load is about 0.55 ns, so a step
 across the whole ladder needs about 3 ns. The slots are 6 ns again.
 
+
+Strobe kick on the S/H output
+-----------------------------
+
+In the whole converter the fourteen comparators lifted the S/H output by 50 mV
+to 100 mV in common mode at every strobe. The input pairs' common source was
+switched off in reset and sat at about 0.75 V, then jumped to near VDDA when
+the strobe turned the tail on, and the input devices' gate capacitance carried
+that step onto VSH and the ladder taps. Comparator 13 decides on VSHN against
+its REFN tap alone, so a common-mode shift dCM moves its threshold by about
+2 dCM, which pushed the first decision a level short near full scale. The same
+kick set the +21.6 mV mean offset seen at fast.
+
+The comparator is now two stages. The dual pairs form a static preamplifier
+with a tail current source that never switches, diode loads and a
+cross-coupled pair of half their strength, so neither the tail nor the drains
+of the input devices move at the strobe. The dynamic latch stage with its switched
+tail sits behind it, and its kick lands on the preamplifier outputs, which
+are low impedance and reach the inputs only through the input devices'
+overlap capacitance. Each comparator makes its own bias from an rppd and a
+PMOS diode, since the port list has no bias input. About 18 uA flows all the
+time at tt (4 uA reference, 12 uA tail, two 1 uA bleeds).
+
+The first cut of the two-stage comparator still kicked VSH by 5.4 mV and the
+ladder taps by 24 mV. At a large input the side of the preamplifier without
+input current was held near ground by the cross-coupled pair and floated, and
+the latch tail, which rose by a full volt from the grounded latch gate,
+coupled straight into it. A 1 uA bleed into each preamplifier output, 37 fF
+of cap_cmim on each of them and a latch input pair of 2u/0.2u instead of
+4u/0.3u brought the kick to 1.3 mV on VSH and 5.6 mV on the ladder at tt.
+
+Preamplifier loads set the offset
+---------------------------------
+
+With 1.5u/1u diodes and 0.9u/1u cross-coupled devices the two-stage comparator
+gave 7.9 mV sigma at tt over 30 samples. The loads carry the same current as
+the input devices but sit in moderate inversion on a tenth of the area, so
+their threshold mismatch, scaled by gm_n/gm_p of about 0.6, came to more than
+the input pairs' own share. Diodes of 2u/2u and cross-coupled devices of
+1u/2u lower both the mismatch and that ratio, which gave 5.4 mV with a mean of
+0.3 mV.
+
+Slow recovery with cross-coupled loads
+--------------------------------------
+
+The cross-coupled pair beside the diodes raises the preamplifier gain to about
+4.5, but after a large step the idle output sits near ground, held there by
+the cross-coupled device, and is recharged only by the difference of two small
+currents. After a step from +800 mV to 5 mV past comparator 13's threshold,
+or from -450 mV to 5 mV past it, the next decision was still wrong. Without
+the cross-coupled pair the idle side rests on its diode and the decision was
+right at 3 mV past the threshold, but the lower gain let the latch offset
+through, and the sigma rose to 9.3 mV at tt and 12.0 mV at fast. The
+cross-coupled pair is kept for now. This is open. A weaker cross-coupled pair
+with a larger bleed, or an equalizing switch across the preamplifier outputs
+early in the phase, should be tried, and the size of the error after a full
+scale step has still to be measured.

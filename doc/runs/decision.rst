@@ -1,50 +1,72 @@
 Decision path runs outside CI
 =============================
 
-These runs were made on the schematics (comparator with 16u/0.6u input
-devices and a 4u/0.5u NMOS latch pair, and the transistor-level tapsel with its
-dual-rail decoder) with `signoff sim` from the project root. Each figure is from
-the schematic.
+These runs were made with `signoff sim` from the project root, on the
+schematics. The comparator figures are from the two-stage comparator (static
+dual-pair preamplifier, then the dynamic latch). The tap selector figures
+further down were taken with the earlier single-stage comparator, whose strobe
+kick is in them, and have not been rerun.
 
 Comparator offset
 -----------------
 
 Command: ``signoff sim signoff/tafcyc.toml comp_offset --corner CORNER`` with
-30 fixed-seed samples, and ``--at comp_index=7`` for comparator 7. The slow runs
-used a bisection range of +-32 mV (first step 16 mV, 12 strobes), and none of
-their samples came near it. The tt and fast runs use the present range of
-+-64 mV (32 mV, 13 strobes). At tt both ranges gave 4.56 mV.
+30 fixed-seed samples (folders build/cmp_off2_CORNER). Some of these samples
+ran before 2 fF to 4 fF of wire estimates were added to the cell. The
+bisection spans +-64 mV (first step 32 mV, 13 strobes) and the strobe is high from 15 ns to
+2 ns after the next phase edge. Each output drives three decoder gates, and
+comparator 7 also the NOR gate of the tap selector.
 
-============  ==========  ==========  ==========  ============  ==========
+============  ==========  ==========  ==========  =============  ==========
 Corner        Comparator  Sigma (mV)  Mean (mV)   Decision (ns)  Power (uW)
-============  ==========  ==========  ==========  ============  ==========
-tt            13          4.56        5.96        1.22 to 1.26  14.8 to 15.8
-slow          13          2.61        0.22        1.93 to 1.99  9.4 to 9.9
-slow          7           1.38        -1.85       4.33 to 4.61  7.8 to 8.1
-fast          13          7.93        21.6        0.94 to 0.96  24.1 to 24.7
-============  ==========  ==========  ==========  ============  ==========
+============  ==========  ==========  ==========  =============  ==========
+tt            13          5.40        0.33        0.96 to 1.01   25.9 to 26.9
+slow          13          5.04        0.79        1.96 to 2.10   16.4 to 17.2
+fast          13          6.37        -0.21       0.67 to 0.70   38.7 to 40.0
+============  ==========  ==========  ==========  =============  ==========
 
-The specification's limit is 6 mV sigma. Comparator 13 is the worst of the
-two at slow, as expected, because its pairs decide on one device each. Its
-sigma is still below that at typical, because the latch NMOS turns on later at
-slow and the gain ahead of the latch is higher.
+The comparator meets the 6 mV limit at tt and slow and misses it at fast by
+0.37 mV. The mean, 21.6 mV at fast with the single-stage comparator, is gone.
+The decision time budget is 1.5 ns at slow, and comparator 13 takes 2.1 ns
+there. Comparator 7 has not been rerun at slow.
 
-The decision time budget is 1.5 ns at 2 mV overdrive at slow. Comparator 13
-misses it (1.99 ns) and comparator 7 misses it by a factor of three. At slow
-the 0.6 V inputs leave the PMOS pairs about 0.48 V of Vsg against a threshold
-near 0.45 V, so comparator 7 works in weak inversion.
+Decision is the time from the strobe
+to the output at 2 mV overdrive, and power is per comparator at 40 MHz, of
+which about 18 uA at tt is the static preamplifier and its bias.
 
-At fast the comparator misses the limit, with 7.93 mV sigma and a mean of
-+21.6 mV. With the old 16 mV first step five of 30 samples ran out of the
-bisection range, so the row was not measured at all. Both the mean and the
-spread come from the strobe kick, described in the design notes, which grows
-with the device strength and the supply.
+Noise was not simulated with .noise. The preamplifier works in continuous
+time, so a hand estimate takes the white noise of the input devices and loads
+(about 3e-16 V^2/Hz at the input, with gm = 0.17 mS a side) over the noise
+bandwidth of its output pole (1/(4 tau) with tau near 3 ns). That gives about
+0.16 mV rms at the comparator input, and the latch adds little behind a gain
+near 4.5. In the third decision this is divided by the stage gain of 64
+before it reaches the converter input.
 
-Noise was not simulated with .noise. A hand estimate for an integrating input
-pair, 16 kT/(gm T) with gm = 1 mS and an integration time T = 0.3 ns, gives
-about 0.5 mV rms at the comparator input. In the third decision this is
-divided by the stage gain of 64 before it reaches the converter input, which
-gives about 0.01 mV there.
+Comparator kick
+---------------
+
+Command: ``signoff sim KICK_CONFIG comp_kick --corner CORNER``, where
+KICK_CONFIG is a copy of signoff/tafcyc.toml with a [[bench]] entry for
+benches/comp_kick.sp (folders build/cmp_kick2_CORNER, and build/cmp_kick4_tt with the wire
+estimates). The deck puts the
+fourteen comparators on the ladder (0.85 V and 0.35 V through 5 ohm) and the
+S/H output as a source through 150 ohm with 1.5 pF a side at 0.6 V. Ten
+strobes are run: one at 0 V, one at -406.25 mV, and eight that bisect
+comparator 13's trip point. The common-mode kick is the worst excursion of VSH
+from 0 to 2 ns after any strobe, the ladder kick the worst excursion of any odd
+tap from 0 to 4 ns.
+
+===========================================  ======  ======  ======
+Figure                                       tt      slow    fast
+===========================================  ======  ======  ======
+kick_cm_mv (VSH common mode, mV)             1.29    0.91    1.86
+ladder_kick_mv (worst odd tap, mV)           5.67    4.42    7.12
+comparator 13 trip point (mV, ideal 406.25)  406.27  406.27  406.27
+power a comparator (uW)                      25.7    16.4    38.0
+===========================================  ======  ======  ======
+
+The single-stage comparator kicked VSH by 50 mV to 100 mV in the whole
+converter and the ladder by 40 mV at tt and 73 mV at fast.
 
 Tap selector timing and ladder
 ------------------------------
@@ -59,9 +81,9 @@ is high from 15 ns to 2 ns after the next phase edge. Three strobes are run with
 FORCE low, high and low, and FORCE moves 1 ns after the strobe falls. Delays are
 to the half-supply crossing of the switch gate.
 
-==========================================================  ======  ======  ======
+===========================================================  ======  ======  ======
 Figure                                                      tt      slow    fast
-==========================================================  ======  ======  ======
+===========================================================  ======  ======  ======
 decided level (ideal 9)                                     10      10      11
 strobe to NMOS switch gate, decided tap (ns)                1.71    4.01    1.19
 strobe to PMOS switch gate, decided tap (ns)                1.81    4.17    1.26
@@ -74,7 +96,7 @@ ladder total (kOhm)                                         3.05    3.30    2.79
 worst ladder node error 1.5 ns after the switch (mV)        39.7    9.6     73.0
 worst bus error 1.5 ns after the switch (mV)                42.6    32.7    74.4
 bus differential error 1.5 ns after the switch (mV)         2.8     58.1    2.6
-==========================================================  ======  ======  ======
+===========================================================  ======  ======  ======
 
 The tap selector built from kit cells took 3.29 ns from the strobe to the switch
 at typical in the same deck (with the strobe falling 0.3 ns after the phase
