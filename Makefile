@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/tafcyc.toml
 JOBS ?= 8
 
-.PHONY: all levels test check comp-offset-slow tapsel-bubbles clkgen-corners clean
+.PHONY: all levels test check comp-offset-slow comp-kick tapsel-bubbles clkgen-corners clean
 
 all: build/sequencer.vvp build/python-packages
 
@@ -27,6 +27,11 @@ comp-offset-slow: all
 
 tapsel-bubbles: all
 	$(PYTHON) -m tafcyc.tapsel_bubbles
+
+comp-kick: all
+	for corner in tt slow fast; do \
+	    signoff sim $(CONFIG) comp_kick --corner $$corner --out build/comp_kick_$$corner -j 1 || exit 1; \
+	done
 
 clkgen-corners: all
 	for corner in tt slow fast; do \

@@ -33,3 +33,20 @@ conversion from its operating point, which is the state that the levels need.
 Operating point. The DC operating point fails gmin stepping and is found by source stepping in
 about 40 s. The transient operating point alone (optran with no stepping) stopped with a time
 step too small.
+
+Codes lost near full scale. The first run at tt missed by 32 LSB at both ends of the range, and
+the overrange inputs gave 32 and 479. The fourteen comparators kicked the S/H output up by 50 mV
+to 100 mV in common mode at the strobe, because the common source of their input pairs jumped to
+the supply. An outer comparator decides on one device a pair, so it trips where one S/H output
+crosses its tap, and a common-mode shift moves its threshold by twice the shift. Near full scale
+the first decision came out a level short and the residue left the redundancy range. The
+comparator now has a static preamplifier whose tail never moves (kick below 2 mV at every corner,
+doc/runs/decision.rst), and the S/H common-mode feedback was rebuilt to hold the common mode within
+about 5 mV at the strobe (doc/notes/sh.rst). The same run then gave 13 LSB at tt and 0 LSB of
+overrange error.
+
+Remaining gain shortfall (open). With the kick gone, the codes at tt fall short in proportion to
+the input, by about 2.6 % (13 LSB at the ends, within 1 LSB inside +-100 mV). A residue gain error
+would give errors in proportion to the residue, not to the input, so the shortfall sits in the
+first stage: the held input against the ladder taps that form the first residue. It has not been
+traced yet.

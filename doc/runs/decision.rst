@@ -45,10 +45,9 @@ before it reaches the converter input.
 Comparator kick
 ---------------
 
-Command: ``signoff sim KICK_CONFIG comp_kick --corner CORNER``, where
-KICK_CONFIG is a copy of signoff/tafcyc.toml with a [[bench]] entry for
-benches/comp_kick.sp (folders build/cmp_kick2_CORNER, and build/cmp_kick4_tt with the wire
-estimates). The deck puts the
+Command: ``signoff sim signoff/tafcyc.toml comp_kick --corner CORNER`` (``make comp-kick``).
+The figures below were taken with the same deck from a copy of the configuration that listed it
+(folders build/cmp_kick2_CORNER, and build/cmp_kick4_tt with the wire estimates). The deck puts the
 fourteen comparators on the ladder (0.85 V and 0.35 V through 5 ohm) and the
 S/H output as a source through 150 ohm with 1.5 pF a side at 0.6 V. Ten
 strobes are run: one at 0 V, one at -406.25 mV, and eight that bisect

@@ -36,7 +36,36 @@ logic flow are still open, and every open item is listed in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (estimated wire loads and cap_cmim bottom plates, no
+layout extracted yet), from one `.ci/run` on a clean clone (`signoff run signoff/tafcyc.toml`,
+report in `build/signoff/tafcyc/report.json`). That run took 14 min 41 s of wall time on 8 cores and ended in SIGNOFF OPEN.
+No figure comes from the model or an extracted layout yet.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| sh_settling (mV) | at most 1 | 0.21 | 0.14 | 0.09 | met |
+| sh_loop_stability (deg) | at least 60 | 71.4 | 63.2 | 62.0 | met |
+| sh_cm_stability (deg) | at least 45 | 52.2 | 56.2 | 48.7 | met |
+| residue_gain at the chosen code | 7.968 to 8.032 | 7.989 (code 14) | 7.141 (code 31) | 8.002 (code 7) | open |
+| resamp_cm_stability (deg) | at least 45 | 64.3 | 71.1 | 60.6 | met |
+| comparator_offset, 30 samples (mV) | at most 6 | 5.36 | | | met (judged at tt) |
+| bias_startup (us) | at most 5 | 0.91 | 0.92 | 0.91 | met |
+| convert_typical (LSB) | at most 2 | 13 | | | open |
+| convert_corners (LSB) | at most 2 | 13 | 36 | 6 | open |
+| power (mW) | at most 8 | 3.24 | | | met |
+| overrange, project row (LSB) | 0 | 0 | | | met |
+| convert_12m5, stretch (LSB) | at most 2 | 27 | | | printed |
+| trim_testmode, sndr, model_agreement, logic rows | | | | | not built yet |
+
+The planted fault `small_miller_cap` (Miller capacitors at a tenth of their size) is caught by
+sh_loop_stability at every corner (-26.9 deg at slow). Runs outside CI are recorded in `doc/runs/`
+(clock generator corners, comparator offset and kick, tapsel words and timing).
+
+The converter converts: within +-100 mV every code is within 1 LSB of ideal at tt. Codes fall
+short in proportion to the input, by about 2.6 % at tt, so the ends of the range miss by 13 LSB.
+The cause of that shortfall is not found yet. At slow the residue amplifier's untrimmed gain is
+15 % low, which the trim cannot reach. Every open item and its reason is in `signoff/pending`,
+which `make check` prints.
 
 ## Getting started
 
