@@ -22,8 +22,11 @@ XMDG TRACK SMPB2 VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4
 XMDH TRACK SMPB2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * gate hold to the input common mode
-XMHP GP HOLD VGCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ small, so charge injection stays a common-mode step
-XMHN GN HOLD VGCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The gates must forget the phase-edge VSH step before release, so the hold is strong and an
+* equalising switch takes out the differential part of the step.
+XMHP GP HOLD VGCM VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 0.3 ns into the gate node at tt
+XMHN GN HOLD VGCM VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMEQ GP HOLD GN VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * bottom plates track VSH
 XMSNP BOTP TRACK VSHP VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 1 kOhm over 0.35 V to 0.85 V at 1.08 V
