@@ -7,8 +7,14 @@ Inputs 50 mV beyond full scale on either side, converted by the whole core at TR
 .model tafcyc_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=300p
 
 * KLU factors the matrix of the whole core several times faster than the default solver, and
-* reltol = 1e-3 halves the time steps.
-.option klu reltol=1e-3
+* reltol = 1e-3 halves the time steps. The trapezoidal rule, vntol = 10 uV and abstol = 0.1 nA
+* take another quarter off.
+.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10 method=trap
+
+* Every node gets 1 GOhm to ground, so the plates and op-amp inputs that only charge holds have a
+* DC path and the operating point converges without ngspice's transient fallback. The leak moves a
+* held S/H output by about 15 uV in a phase.
+.option rshunt=1e9
 
 * Supplies and reference
 vdda vdda 0 {vdd}
@@ -56,7 +62,7 @@ cdv dv 0 10f
 
 .save v(vin) v(dv) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.vshp) v(xadc.vshn) v(xadc.resp) v(xadc.resn)
-.tran {tclk/50} {tend} 0 100p
+.tran {tclk/50} {tend}
 
 .control
 run

@@ -36,6 +36,7 @@ meas tran odd_close when v(odd)=half rise=3
 meas tran s0_open when v(s0)=half fall=1
 meas tran s1_close when v(s1)=half rise=2
 meas tran smp_fall when v(smp)=half fall=3
+meas tran smp_rise when v(smp)=half rise=1 td=145n
 let edge = 125e-9
 let strobe_ns = (stb_rise - edge) * 1e9
 let strobe_hold_ns = (stb_fall - 150e-9) * 1e9
@@ -44,6 +45,9 @@ let nonoverlap_even_ns = (odd_close - even_open) * 1e9
 let sample_close_ns = (s1_close - edge) * 1e9
 let hold_close_ns = (odd_close - edge) * 1e9
 let smp_ns = (smp_fall - edge) * 1e9
+* SMP returns the plates to VSH after the next edge, behind the tap opening
+let smp_return_ns = (smp_rise - 150e-9) * 1e9
+let smp_after_strobe_ns = (smp_rise - stb_fall) * 1e9
 echo "strobe_ns = $&strobe_ns"
 echo "strobe_hold_ns = $&strobe_hold_ns"
 echo "nonoverlap_ns = $&nonoverlap_ns"
@@ -51,5 +55,7 @@ echo "nonoverlap_even_ns = $&nonoverlap_even_ns"
 echo "hold_close_ns = $&hold_close_ns"
 echo "sample_close_ns = $&sample_close_ns"
 echo "smp_ns = $&smp_ns"
+echo "smp_return_ns = $&smp_return_ns"
+echo "smp_after_strobe_ns = $&smp_after_strobe_ns"
 .endc
 .end

@@ -5,7 +5,7 @@
 .param strobe_late = 2n
 .param threshold = 406.25m
 .param first_step = 32m
-.param strobes = 10
+.param strobes = 11
 
 * supplies and reference
 VDDA vdda 0 {vdd}
@@ -81,26 +81,32 @@ VCLK sclk 0 PULSE(0 {vddd} {strobe_at} 100p 100p {period - strobe_at + strobe_la
 RCLK sclk clk 200
 
 * level sequence
-* The first strobe sees 0 V, the second -406.25 mV, and the rest bisect
-* comparator 13's trip point around +406.25 mV, moving the level only after
-* the outputs have settled and before the strobe falls.
+* The first strobe sees +406.25 mV, the second 0 V, the third -406.25 mV, and the
+* rest bisect comparator 13's trip point around +406.25 mV, moving the level only
+* after the outputs have settled and before the strobe falls. Starting at the
+* threshold puts comparator 13 there for the noise analysis's operating point.
+* In B-source lines a parameter sum must sit in parentheses.
 VWIN win 0 PULSE(0 1 {strobe_at + 5n} 100p 100p 3.8n {period})
 CEST est 0 1p
 REST est 0 1T
-BEST 0 est I = {-1p/3.9n} * v(win) * (time > {strobe_at + 2*period - 1n}) * (time < {strobe_at + strobes*period})
-+ * {first_step} / pow(2, floor((time - {strobe_at + 2*period})/{period}))
+BEST 0 est I = {-1p/3.9n} * v(win) * (time > ({strobe_at + 3*period - 1n})) * (time < ({strobe_at + strobes*period}))
++ * {first_step} / pow(2, floor((time - ({strobe_at + 3*period}))/({period})))
 + * (v(op13) - v(on13)) / {vdd}
-VLEV lev 0 PWL(0 0 {period - 0.1n} 0 {period} {-threshold} {2*period - 0.1n} {-threshold} {2*period} {threshold})
+VLEV lev 0 PWL(0 {threshold} {period - 0.1n} {threshold} {period} 0 {2*period - 0.1n} 0 {2*period} {-threshold}
++ {3*period - 0.1n} {-threshold} {3*period} {threshold})
 
 * S/H output, 150 ohm and 1.5 pF a side at 0.6 V common mode
+* VNZ is the input of the noise analysis, on the side whose device conducts at
+* comparator 13's threshold. The source resistors are left silent.
 BSP sp 0 V = 0.6 + (v(lev) + v(est))/2
-BSN sn 0 V = 0.6 - (v(lev) + v(est))/2
-RSP sp vshp 150
-RSN sn vshn 150
+BSN snb 0 V = 0.6 - (v(lev) + v(est))/2
+VNZ snb sn DC 0 AC 1
+RSP sp vshp 150 noisy=0
+RSN sn vshn 150 noisy=0
 CSP vshp 0 1.5p
 CSN vshn 0 1.5p
 
-.save v(vdda) v(vshp) v(vshn) v(est) v(op13) v(on13) i(vdda)
+.save v(vdda) v(vshp) v(vshn) v(est) v(op13) v(on13) i(vdda) v(xcomp13.pa) v(xcomp13.qa)
 + v(n3) v(n5) v(n7) v(n9) v(n11) v(n13) v(n15) v(n17) v(n19) v(n21) v(n23) v(n25) v(n27) v(n29)
 .tran 10p {strobe_at + strobes*period + 3n} 0 25p
 
@@ -108,12 +114,14 @@ CSN vshn 0 1.5p
 * The control block cannot read .param, so the strobe times and count are repeated here.
 run
 let cm = (v(vshp) + v(vshn))/2
+let dm = v(vshp) - v(vshn)
 
 * worst excursion after each strobe, VSH from 0 to 2 ns, taps from 0 to 4 ns
 let kick = 0
+let dkick = 0
 let lkick = 0
 let k = 0
-while k < 10
+while k < 11
   let t0 = 15n + k*25n
   let tb = t0 - 0.2n
   let te = t0 + 2n
@@ -128,6 +136,17 @@ while k < 10
   end
   if devlo > kick
     let kick = devlo
+  end
+  meas tran dmbase FIND dm AT=$&tb
+  meas tran dmhi MAX dm FROM=$&t0 TO=$&te
+  meas tran dmlo MIN dm FROM=$&t0 TO=$&te
+  let ddh = abs(dmhi - dmbase)
+  let ddl = abs(dmlo - dmbase)
+  if ddh > dkick
+    let dkick = ddh
+  end
+  if ddl > dkick
+    let dkick = ddl
   end
   foreach tap n3 n5 n7 n9 n11 n13 n15 n17 n19 n21 n23 n25 n27 n29
     meas tran tapbase FIND v($tap) AT=$&tb
@@ -146,15 +165,29 @@ while k < 10
 end
 
 * figures
-let tend = 15n + 10*25n - 5n
+let tend = 15n + 11*25n - 5n
 meas tran estend FIND v(est) AT=$&tend
 let kick_cm_mv = kick*1e3
+let kick_dm_mv = dkick*1e3
 let ladder_kick_mv = lkick*1e3
 let comp13_trip_mv = (406.25m + estend)*1e3
 let comp13_error_mv = estend*1e3
-print kick_cm_mv ladder_kick_mv comp13_trip_mv comp13_error_mv
+print kick_cm_mv kick_dm_mv ladder_kick_mv comp13_trip_mv comp13_error_mv
 meas tran supply AVG i(vdda) FROM=25n TO=$&tend
 let power_each_uw = -supply*v(vdda)[0]*1e6/14
 print power_each_uw
+
+* preamplifier noise at comparator 13's threshold, with the comparators in reset
+* The noise is sampled when the latch fires, so the output noise is taken over the
+* whole band and referred to the input by the low-frequency gain. KLU breaks .noise.
+ac dec 20 1k 100g
+let pgain = abs(v(xcomp13.pa) - v(xcomp13.qa))
+meas ac gain13 FIND pgain AT=1e3
+set gain13 = "$&gain13"
+option sparse
+noise v(xcomp13.pa, xcomp13.qa) vnz dec 20 1k 100g
+setplot noise2
+let noise_uv = onoise_total / $gain13 * 1e6
+print noise_uv
 .endc
 .end

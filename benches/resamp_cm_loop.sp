@@ -3,7 +3,10 @@ resamp CMFB loop gain at the output, with the S/H sampling pair as load
 * supplies and references
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-iibn 0 ibn 10u
+vbias vbias 0 {vdd}
+ibref ibref 0 10u
+xib1 ibref ibref vbias vbias sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xib2 ibn ibref vbias vbias sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 vcmr_src vcmr_s 0 0.50625
 rcmr vcmr_s vcmr 600
 vcmi_src vcmi_s 0 0.3
@@ -32,17 +35,20 @@ cbusn botn 0 120f
 
 xdut vshp vshn botp botn outp outn t4 t3 t2 t1 t0 smp vcmr ibn vddd vdda 0 resamp
 
-* S/H sampling pair on, idle pair off, 20 fF of wire a side
-vsam_on samon_s 0 {vddd}
-rsam samon_s samon 200
+* S/H sampling pair with the residue-sampling switch stand-in of resamp_trim closed, the idle
+* pair's switches open as drawn in sh_caps, 20 fF of wire a side
 cwp outp 0 20f
 cwn outn 0 20f
-xsnp outp samon holdp 0 sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xspp outp 0 holdp vddd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-xsnn outn samon holdn 0 sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xspn outn 0 holdn vddd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+vsgn sgn 0 {vddd+0.25}
+vsgp sgp 0 -0.25
+xssnp outp sgn holdp 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsspp outp sgp holdp vddd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xssnn outn sgn holdn 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsspn outn sgp holdn vddd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xcsp holdp vcmi cap_cmim w=18.3u l=18.3u
 xcsn holdn vcmi cap_cmim w=18.3u l=18.3u
+cbsp holdp 0 15f
+cbsn holdn 0 15f
 xinp outp 0 idlep 0 sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xipp outp vddd idlep vddd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 xinn outn 0 idlen 0 sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -58,6 +64,11 @@ iinjn 0 outn dc 0 ac 1
 * once as it is and once with the CMFB control node frozen by a large capacitor. With the
 * output shorted the loop has no signal, so Blackman's relation gives T = Zopen/Zclosed - 1.
 cfreeze xdut.nctl 0 1e-18
+
+* The bootstrap capacitors of the plate switches float while SMP is high. A 10 GOhm path from
+* every node to ground gives them an operating point (switches off, plates at ground), which
+* the loop does not see, and keeps ngspice off its transient fallback.
+.option rshunt=1e10
 
 .control
 op

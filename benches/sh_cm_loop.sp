@@ -1,12 +1,10 @@
 S/H op-amp common-mode loop gain in hold, from the output impedance
 
-* Supplies and references
+* Supplies, bias and references
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-ibn 0 ibn 10u
-vcmi_src vcmi_s 0 0.3
-rcmi vcmi_s vcmi 5k
-ccmi vcmi 0 2p
+xbias ibn ibr vcmi vdda 0 bias
+xibr ibr ibr 0 0 sg13_lv_nmos w=1.7u l=1u ng=1 ad=0.58p as=0.58p pd=4.08u ps=4.08u
 vcm_src vcm_s 0 0.6
 rcm vcm_s vcm 700
 vin_src vin_s 0 0.6
@@ -17,40 +15,52 @@ rresp res_s resp 2k
 rresn res_s resn 2k
 
 * Hold configuration as in P1
-* Pair B samples the residue input, because floating plates have no DC path at the cold corner.
+* Pair B is held in its reset state, where both of its plates have a DC path (see sh_loop).
 va_h a_h 0 {vddd}
 vb_h b_h 0 0
 va_se a_se 0 0
 va_sv a_sv 0 0
 va_sr a_sr 0 0
 vb_se b_se 0 {vddd}
-vb_sr b_sr 0 {vddd}
-vb_rst b_rst 0 0
+vb_sr b_sr 0 0
+vb_rst b_rst 0 {vddd}
 xcaps vinp vinn resp resn platep platen vshp vshn vcmi vcm a_se a_sv a_sr a_h b_se b_sr b_h b_rst vddd 0 sh_caps
 xop platep platen vshp vshn vcm ibn vdda 0 sh_opamp
 
 * Plate bias
-* The plates float in hold, so 1 GOhm sets their DC from the hold common mode. The sources
-* also close a DC-only differential loop that keeps the outputs balanced, because the
+* The plates float in hold, so 1 GH inductors set their DC at the hold common mode, VCMI in the
+* input hold and 0.1 V above it in the residue hold. A large resistor does not do, because the
+* input pair's gate current (about 40 pA) moves the plates by tens of mV through 1 GOhm. The
+* sources also close a DC-only differential loop that keeps the outputs balanced, because the
 * operating point does not converge with the op-amp open at DC.
-vplate plate_cm 0 0.3
-bplp plate_bp 0 v = v(plate_cm) - 0.5*(v(vshp) - v(vshn))
-bpln plate_bn 0 v = v(plate_cm) + 0.5*(v(vshp) - v(vshn))
-rbp platep plate_bp 1e9
-rbn platen plate_bn 1e9
+vshift shift 0 0
+bplp plate_bp 0 v = v(vcmi) + v(shift) - 0.5*(v(vshp) - v(vshn))
+bpln plate_bn 0 v = v(vcmi) + v(shift) + 0.5*(v(vshp) - v(vshn))
+lbp_dc plate_bp platep 1e9
+lbn_dc plate_bn platen 1e9
 
-* Loads: resamp coupling capacitors through their switches, comparators and wire
+* Bootstrapped hold switches of pair A
+* They are on for the whole analysis, and a bootstrap capacitor holds no charge at DC, so the top
+* plates are set through 1 GH to 0.9 VDDD above the output, the Vgs that they reach in sh_step.
+bboot_p boot_p 0 v = v(vshp) + 0.9*v(vddd)
+bboot_n boot_n 0 v = v(vshn) + 0.9*v(vddd)
+lboot_p boot_p xcaps.tahp 1e9
+lboot_n boot_n xcaps.tahn 1e9
+
+* Loads: resamp coupling capacitors, comparators and wire
+* 400 Ohm stands for resamp's bootstrapped tracking switch, 500 Ohm for its gate hold and 100 fF
+* for its input gate.
 vgate gate_s 0 0.45
 rgate_p gate_s gatep_ra 500
 rgate_n gate_s gaten_ra 500
-xswp1 vshp vddd ccp 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xswp2 vshp 0 ccp vddd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xswn1 vshn vddd ccn 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xswn2 vshn 0 ccn vddd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xccp gatep_ra ccp cap_cmim w=19.15e-6 l=19.15e-6
-xccn gaten_ra ccn cap_cmim w=19.15e-6 l=19.15e-6
-cbpp ccp 0 16f
-cbpn ccn 0 16f
+cgate_p gatep_ra 0 100f
+cgate_n gaten_ra 0 100f
+rtrack_p vshp ccp 400
+rtrack_n vshn ccn 400
+xccp gatep_ra ccp cap_cmim w=20e-6 l=20e-6
+xccn gaten_ra ccn cap_cmim w=20e-6 l=20e-6
+cbpp ccp 0 18f
+cbpn ccn 0 18f
 * 14 comparator inputs at 45 fF each, and 50 fF of wire
 clp vshp 0 680f
 cln vshn 0 680f
@@ -64,21 +74,23 @@ iinjn 0 vshn dc 0 ac 1
 * with the first-stage outputs (x1, x2) held by large capacitors. Every common-mode loop passes
 * through them, the CMFB as well as the positive path from the outputs through the hold
 * capacitors to the input pair and its tail. With x held the circuit has no loop left, and with
-* the outputs shorted no loop has a signal, so Blackman's relation gives the whole common-mode
-* loop gain as T = Zheld/Zclosed - 1, and its Bode margin is exact.
+* the outputs shorted no loop has a signal, so Blackman's relation gives the return ratio of every
+* loop through x as T = Zheld/Zclosed - 1. That includes the output stage's own Miller loop, so
+* the margin reads lower than the CMFB loop's alone: done the same way on the differential loop,
+* it gives 42 deg where sh_loop gives 69 deg.
 cheldp xop.x1 0 1e-18
 cheldn xop.x2 0 1e-18
 
 .control
 save vshp vshn
 
-* Input hold at 0.3 V (ac1, ac2), residue hold at 0.4 V (ac3, ac4)
-alter vplate dc = 0.3
+* Input hold (ac1, ac2) and residue hold (ac3, ac4)
+alter vshift dc = 0
 ac dec 40 10k 10g
 alter cheldp = 1
 alter cheldn = 1
 ac dec 40 10k 10g
-alter vplate dc = 0.4
+alter vshift dc = 0.1
 alter cheldp = 1e-18
 alter cheldn = 1e-18
 ac dec 40 10k 10g

@@ -53,19 +53,41 @@ XRA RA P1 P2 VDDD VSS sg13g2_or2_1
 XFD DEC CKB P0B RSTN VDDD VSS sg13g2_dfrbpq_1
 XFR RAN CKB RA RSTN VDDD VSS sg13g2_dfrbpq_1
 
-* Strobe delay: 14 kOhm rppd into 150 fF of MIM, about 2 ns at typical
-* An RC delay tracks the corners better than a gate chain (R and C within 10%).
-XRD1 RCIN CK VDDD VSS sg13g2_inv_1
-XRD RCIN RCOUT VSS rppd w=0.5u l=26u b=0
+* Strobe delay
+* About 4 kOhm of rppd into 150 fF of MIM. The receiver has a strong PMOS and a weak
+* long NMOS, so it trips near VDDD - |Vtp|. That is a larger fraction of the supply at
+* fast than at slow, which takes out most of the RC's spread of about 1.5 between the
+* passive corners and leaves the strobe within 14.5 ns to 15.4 ns of the phase edge.
+XRD1 RCIN CK VDDD VSS sg13g2_inv_2
+XRD RCIN RCOUT VSS rppd w=0.5u l=8u b=0
 XCD RCOUT VSS cap_cmim w=10u l=10u
-* estimated MIM bottom plate and wire
-CPD RCOUT VSS 5f
-XRD2 DL1 RCOUT VDDD VSS sg13g2_inv_1
-XRD3 DLY DL1 VDDD VSS sg13g2_inv_1
+CPD RCOUT VSS 5f  $ estimated MIM bottom plate and wire
+XRXP DL1 RCOUT VDDD VDDD sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XRXN DL1 RCOUT VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XRYP DLY DL1 VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ trips early on the slow fall of DL1
+XRYN DLY DL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* Strobe and amplifier sample
-XST STBB DLY DEC VDDD VSS sg13g2_nand2_1
-XSD STB STBB VDDD VSS sg13g2_inv_8
-XSM SMPB DLY RAN VDDD VSS sg13g2_and2_1
+* Amplifier sample
+* SMP falls with DLY and rises about 2 ns after DLY falls, so the taps have opened
+* before the bottom plates go back to VSH.
+XSL1 DLYA DLY VDDD VSS sg13g2_inv_1
+XSR DLYA DLYR VSS rppd w=0.5u l=40u b=0
+XSC DLYR VSS cap_cmim w=8u l=8u
+XSL2 DLYL DLYR VDDD VSS sg13g2_inv_1
+XSO DLYO DLY DLYL VDDD VSS sg13g2_or2_1
+XSM SMPB DLYO RAN VDDD VSS sg13g2_and2_1
 XSN SMP SMPB VDDD VSS sg13g2_inv_4
+
+* Strobe
+* A second RC with the same receiver holds the strobe about 0.75 ns behind SMP at
+* every corner. resamp lets go of the plates up to 0.66 ns after SMP falls, and the
+* plates must be free before the comparators kick VSH at the strobe.
+XSR2 DLY RC2 VSS rppd w=0.5u l=12u b=0
+XSC2 RC2 VSS cap_cmim w=6u l=6u
+CSC2 RC2 VSS 3f
+XSXP DL2 RC2 VDDD VDDD sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XSXN DL2 RC2 VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XSDL DLYS DL2 VDDD VSS sg13g2_inv_1
+XST STBB DLYS DEC VDDD VSS sg13g2_nand2_2
+XSD STB STBB VDDD VSS sg13g2_inv_8
 .ends clkgen

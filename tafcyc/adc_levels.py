@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 from tafcyc import levels, spice
+from tafcyc.model import blocks, converter
+from tafcyc.resamp_trim import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "adc_levels.sp"
@@ -156,7 +158,35 @@ def evaluate(runs, vddd):
     return results, sum(power) / len(power)
 
 
+def table(folder):
+    """The sixteen levels of a finished run as a table, from the figures its log holds."""
+    logs = sorted(Path(folder).rglob("command.log"))
+    if len(logs) != 1:
+        raise RecordError(f"{len(logs)} adc_levels logs under {folder}, not one")
+    figures = spice.parse_figures(logs[0].read_text())
+    lines = ["  Input (mV)   Code   Ideal   Error (LSB)"]
+    for index in range(levels.LEVELS):
+        names = [f"level_{index:02d}_mv", f"code_{index:02d}", f"ideal_{index:02d}"]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise RecordError(f"{logs[0]}: no {', '.join(missing)}")
+        level, code, ideal = (figures[name] for name in names)
+        lines.append(f"  {level:10.3f}   {int(code):4d}   {int(ideal):5d}   {int(code - ideal):+6d}")
+    for name in ("max_code_error_lsb", "rms_code_error_lsb", "power_mw"):
+        if name not in figures:
+            raise RecordError(f"{logs[0]}: no {name}")
+        lines.append(f"{name} = {figures[name]:g}")
+    return "\n".join(lines)
+
+
 def main():
+    if sys.argv[1:2] == ["table"]:
+        try:
+            print(table(sys.argv[2]))
+        except (RecordError, IndexError) as error:
+            print(f"adc_levels: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         env = spice.environment()
         supply = os.environ.get("SIGNOFF_VDDD")
@@ -174,7 +204,33 @@ def main():
     print(f"max_code_error_lsb = {max(abs(error) for *_, error in results)}")
     print(f"rms_code_error_lsb = {math.sqrt(sum(e * e for *_, e in results) / len(results)):.4f}")
     print(f"power_mw = {power:.4f}")
+
+    # the model on the same levels, with its parameters from block runs at this corner
+    try:
+        predicted = model_codes(env, [level for level, *_ in results])
+    except (spice.SimulationError, blocks.ParameterError, MeasurementError, KeyError, ValueError) as error:
+        print(f"adc_levels: model: {error}", file=sys.stderr)
+        return 1
+    differences = [model - code for model, (_, code, _, _) in zip(predicted, results)]
+    for index, model in enumerate(predicted):
+        print(f"model_code_{index:02d} = {model}")
+    print(f"model_rms_code_error_lsb = {math.sqrt(sum(d * d for d in differences) / len(differences)):.4f}")
+    print(f"model_worst_code_difference = {max(differences, key=abs)}")
     return 0
+
+
+def model_codes(env, values):
+    """Model codes at TRIM = 16, as the transistors ran, from the S/H, resamp and comparator benches."""
+    folder = env["folder"] / "model"
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    holds = blocks.sh_holds(env["header"], env["netlist"], folder)
+    gains, leftover, _ = blocks.residue(env["header"], env["netlist"], folder, process, [16])
+    offsets = blocks.comparator_offsets(env["header"], env["netlist"], folder)
+    references, levels = blocks.ladder_steps(blocks.ladder_taps(env["header"], env["netlist"], folder))
+    stage = converter.Stage(sh_gain=holds[0], residue_hold=holds[1], residue_gain=gains[16],
+                            leftover=leftover, levels=levels,
+                            thresholds=blocks.thresholds(offsets, references=references))
+    return [int(code) for code in converter.convert(values, stage)]
 
 
 if __name__ == "__main__":

@@ -4,33 +4,45 @@ import math
 import os
 import re
 import sys
+from pathlib import Path
 
 from tafcyc import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "resamp_trim.sp"
+STARTUP_DECK = ROOT / "benches" / "resamp_trim_startup.sp"
 
 TARGET = 8.0
 CODES = range(32)
 BOLTZMANN = 1.380649e-23
 CMIM_DENSITY = 1.5e-15
+LEVEL_STEP = 0.0625
+PHASE_STEP = 0.5
 
 # phase timing (ns after the phase edge)
-# The strobe lands late in the slow corner and early in the fast one, and the
-# comparator and decoder take longer at slow, so each corner gets its own window.
+# The strobe lands late at slow and early at fast, and the comparators and decoder take longer
+# at slow, so each corner gets its own window.
 STROBE = {"ss": 15.5, "ff": 14.3, "tt": 14.9}
-TAP_DELAY = {"ss": 1.5, "ff": 1.0, "tt": 1.2}
-SAMPLE_OPEN = 25.0
-READ = 25.5
+TAPS_CLOSED = {"ss": 17.4, "ff": 15.3, "tt": 16.1}
 
-# The deck starts 10 ns into the phase. Until the strobe the gates are held and the
-# plates sit on a DC VSH, so the operating point is the tracked state and the first
-# 10 ns would only cost time steps.
-START = 10.0
+# gain runs: level 0, so both taps sit at mid-rail and the circuit is symmetric
+GAIN_LEVEL = 0
+GAIN_RESIDUE = 0.04
 
-# residues around level d = 2, whose taps are nodes 20 and 12
-TAP_DIFF = 0.125
-RESIDUES = {"pos": 0.040, "neg": -0.040}
-VSH_CM = 0.6
-LADDER_CM = 0.6
-CM_PLATE = 0.3
+# settling runs keep the sampling switch closed until the end
+SETTLE_LEVELS = (-7, -2, 0, 2, 7)
+SETTLE_RESIDUE = 0.03125
+SETTLE_OPEN = "45n"
+TAU_SPACING_NS = 2.0
+
+# The headroom run drives the positive output to 0.75 V, the end of the residue range.
+HEADROOM_RESIDUE = 0.0625
+
+# One S/H output steps from 0.85 V to 0.55 V, where a plain transmission gate is weakest.
+PLATE_RUN = {"level": -2, "residue": 0.025, "vsh_prev": 0.5}
+
+# headroom devices and their drain, gate and source
+PROBED = {"XMTP": ("SP", "PQ", "VDDA"), "XMIP": ("DP", "GP", "SP"), "XMCP": ("OUTP", "VCAS", "DP")}
 
 
 class MeasurementError(ValueError):
@@ -48,11 +60,33 @@ def require(figures, names):
     return values
 
 
-def gain_from_points(out_pos, out_neg, residue_pos, residue_neg):
-    """Gain from two residues of opposite sign, which cancels the output offset."""
-    if residue_pos == residue_neg:
-        raise MeasurementError("the two residues must differ")
-    return (out_pos - out_neg) / (residue_pos - residue_neg)
+def previous_vsh(new):
+    """S/H output of the phase before, half a volt away and inside full scale."""
+    return new - PHASE_STEP if new > 0 else new + PHASE_STEP
+
+
+def run_of(runs, name):
+    if name not in runs:
+        raise MeasurementError(f"no run {name}")
+    return runs[name]
+
+
+def run_gain(figures):
+    """Held output over the residue that the plates saw."""
+    plate_release, plate_end, held = require(figures, ["plate_release", "plate_end", "held_end"])
+    residue = plate_release - plate_end
+    if residue == 0:
+        raise MeasurementError("the plates did not move")
+    return held / residue
+
+
+def coupling_factor(figures):
+    """Differential gate step over plate step."""
+    gate_release, gate_end, plate_release, plate_end = require(
+        figures, ["gate_release", "gate_end", "plate_release", "plate_end"])
+    if plate_end == plate_release:
+        raise MeasurementError("the plates did not move")
+    return (gate_end - gate_release) / (plate_end - plate_release)
 
 
 def best_code(gains, target=TARGET):
@@ -61,6 +95,39 @@ def best_code(gains, target=TARGET):
         raise MeasurementError("no gains")
     errors = [abs(gain - target) for gain in gains]
     return errors.index(min(errors))
+
+
+def search_best(gains_for):
+    """Code of least gain error from a few codes, and the gains found on the way.
+
+    gains_for(codes) returns {code: gain}. The gain rises with the code, so a code whose two
+    neighbours are both worse is the best one. Codes 0, 16 and 31 place a parabola, and the search
+    walks from its best code.
+    """
+    gains = {}
+
+    def run(codes):
+        new = sorted({code for code in codes if code in CODES and code not in gains})
+        if new:
+            gains.update(gains_for(new))
+
+    run([0, 16, 31])
+    x0, x1, x2 = 0, 16, 31
+    y0, y1, y2 = gains[x0], gains[x1], gains[x2]
+
+    def parabola(code):
+        return (y0 * (code - x1) * (code - x2) / ((x0 - x1) * (x0 - x2))
+                + y1 * (code - x0) * (code - x2) / ((x1 - x0) * (x1 - x2))
+                + y2 * (code - x0) * (code - x1) / ((x2 - x0) * (x2 - x1)))
+
+    guess = min(CODES, key=lambda code: (abs(parabola(code) - TARGET), code))
+    run([guess - 1, guess, guess + 1])
+    while True:
+        best = min(gains, key=lambda code: (abs(gains[code] - TARGET), code))
+        missing = [code for code in (best - 1, best + 1) if code in CODES and code not in gains]
+        if not missing:
+            return best, gains
+        run(missing)
 
 
 def steps_pct(gains):
@@ -74,6 +141,37 @@ def is_monotonic(gains):
     return all(step > 0 for step in steps_pct(gains))
 
 
+def settled_fraction(out_edge, out_final):
+    """Share of the final output reached when the sampling switch opens."""
+    if out_final == 0:
+        raise MeasurementError("no final output")
+    return out_edge / out_final
+
+
+def time_constant_ns(out_early, out_late, out_final, spacing_ns=TAU_SPACING_NS):
+    """Output time constant from the remaining error at two times spacing_ns apart."""
+    early, late = out_final - out_early, out_final - out_late
+    if early == 0 or late == 0 or early / late <= 1:
+        raise MeasurementError(f"the output does not settle exponentially ({early:.3g}, {late:.3g})")
+    return spacing_ns / math.log(early / late)
+
+
+def leftover_ppm(gate_release, step):
+    """Differential gate voltage at release, in ppm of the S/H step before it."""
+    if step == 0:
+        raise MeasurementError("no step at the phase edge")
+    return 1e6 * abs(gate_release / step)
+
+
+def headroom_mv(figures):
+    """Drain-source voltage over saturation voltage of tail, input device and cascode."""
+    margins = {}
+    for device in ("tail", "input", "cascode"):
+        vds, vdss = require(figures, [f"{device}_vds", f"{device}_vdss"])
+        margins[device] = 1e3 * (vds - vdss)
+    return margins
+
+
 def coupling_ktc_uv(cc, alpha, temp_c):
     """Differential kT/C of both gate nodes, referred to the S/H output."""
     if not (0 < alpha <= 1) or cc <= 0:
@@ -82,52 +180,101 @@ def coupling_ktc_uv(cc, alpha, temp_c):
     return 1e6 * math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) / total) / alpha
 
 
-def cap_from_netlist(text, name="XCCP"):
-    """Coupling capacitance from the cap_cmim size, at the nominal area density."""
-    match = re.search(rf"^{name}\s.*?\bw=([\d.]+)u\s+l=([\d.]+)u", text, re.M | re.I)
+def cell_text(text, cell="resamp"):
+    """Body of one subcircuit of the netlist, or the whole text if it has none."""
+    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b", text, re.M | re.I | re.S)
+    return match.group(0) if match else text
+
+
+def cap_from_netlist(text, name="XCCP", nets=("GP", "BOTP")):
+    """Coupling capacitance from the cap_cmim size, at the nominal area density.
+
+    An extracted netlist numbers its devices, so the capacitor is also found by its plates.
+    """
+    plates = r"\s+".join(nets)
+    pattern = rf"^(?:{name}\s|\S+\s+{plates}\s+cap_cmim\b).*$"
+    match = re.search(pattern, cell_text(text), re.M | re.I)
     if not match:
         raise MeasurementError(f"{name} not found in the netlist")
-    return float(match.group(1)) * float(match.group(2)) * CMIM_DENSITY
+    width = re.search(r"\bw=([\d.]+)u", match.group(0), re.I)
+    length = re.search(r"\bl=([\d.]+)u", match.group(0), re.I)
+    if not (width and length):
+        raise MeasurementError(f"{name} has no size")
+    return float(width.group(1)) * float(length.group(1)) * CMIM_DENSITY
 
 
-def differential(figures, stem):
-    """v(p) - v(n) of one measured pair, e.g. stem 'out_5_pos_{}' with p and n."""
-    pos, neg = require(figures, [stem.format("p"), stem.format("n")])
-    return pos - neg
+def probed_device(text, name, nets):
+    """Instance to probe: the named one, or in an extracted netlist one finger on the same
+    drain, gate and source."""
+    body = cell_text(text)
+    if re.search(rf"^{name}\s", body, re.M | re.I):
+        return name.lower()
+    wanted = [net.lower() for net in nets]
+    for line in body.splitlines():
+        words = line.lower().split()
+        if len(words) > 5 and words[0].startswith("x") and words[1:4] == wanted \
+                and words[5].startswith("sg13_lv_"):
+            return words[0]
+    raise MeasurementError(f"no device for {name} on {' '.join(nets)}")
 
 
-def residue_seen(figures, code, sign):
-    """Residue as the plates see it: plate before the strobe minus plate at the read."""
-    before = differential(figures, f"bot{{}}_before_{code}_{sign}")
-    after = differential(figures, f"bot{{}}_after_{code}_{sign}")
-    return before - after
+def probe_deck(template, text):
+    """The deck with its headroom probes on the devices of this netlist."""
+    for name, nets in PROBED.items():
+        key = f"xdut.{name.lower()}."
+        if key not in template:
+            raise MeasurementError(f"the deck does not probe {name}")
+        template = template.replace(key, f"xdut.{probed_device(text, name, nets)}.")
+    return template
 
 
-def code_gain(figures, code):
-    outputs = [differential(figures, f"out{{}}_{code}_{sign}") for sign in ("pos", "neg")]
-    residues = [residue_seen(figures, code, sign) for sign in ("pos", "neg")]
-    return gain_from_points(*outputs, *residues)
+# runs
+
+def window(process):
+    key = process if process in STROBE else "tt"
+    return STROBE[key], TAPS_CLOSED[key]
 
 
-def coupling_factor(figures, code=16):
-    """Differential gate step over plate step, both residue signs."""
-    gate = []
-    for sign in ("pos", "neg"):
-        before = differential(figures, f"g{{}}_before_{code}_{sign}")
-        after = differential(figures, f"g{{}}_after_{code}_{sign}")
-        gate.append(before - after)
-    plate = [residue_seen(figures, code, sign) for sign in ("pos", "neg")]
-    if plate[0] == plate[1]:
-        raise MeasurementError("bottom plates did not move")
-    return (gate[0] - gate[1]) / (plate[0] - plate[1]), gate[0] - gate[1], plate[0] - plate[1]
+def run_list(codes=CODES):
+    """Name and .param values of every transient that the bench needs."""
+    runs = []
+    new = GAIN_LEVEL * LEVEL_STEP + GAIN_RESIDUE
+    for code in codes:
+        runs.append((f"code{code:02d}", {"code": code, "level": GAIN_LEVEL, "residue": GAIN_RESIDUE,
+                                          "vsh_prev": previous_vsh(new)}))
+    for level in SETTLE_LEVELS:
+        new = level * LEVEL_STEP + SETTLE_RESIDUE
+        runs.append((f"settle{level:+d}", {"level": level, "residue": SETTLE_RESIDUE,
+                                           "vsh_prev": previous_vsh(new), "sample_open": SETTLE_OPEN}))
+    runs.append(("headroom", {"level": 0, "residue": HEADROOM_RESIDUE,
+                              "vsh_prev": previous_vsh(HEADROOM_RESIDUE), "sample_open": SETTLE_OPEN}))
+    runs.append(("plate", dict(PLATE_RUN)))
+    return runs
 
 
-def figures_from_run(figures, vdd, vddd, cc, temp_c, codes=CODES):
-    gains = [code_gain(figures, code) for code in codes]
+def deck(template, header, netlist, params):
+    """The plain deck with the models and cells included and the run's .param lines last."""
+    title, body = template.split("\n", 1)
+    if "\n.end" not in body:
+        raise MeasurementError("the deck has no .end line")
+    lines = "".join(f".param {name} = {value}\n" for name, value in params.items())
+    head, tail = body.rsplit("\n.end", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{head}\n{lines}.end{tail}"
+
+
+def step_of(params):
+    new = params["level"] * LEVEL_STEP + params["residue"]
+    return new - params["vsh_prev"]
+
+
+def figures_from_runs(runs, params, vdd, vddd, cc, temp_c, codes=CODES):
+    """Every printed figure of the bench from the figures of each run."""
+    gains = [run_gain(run_of(runs, f"code{code:02d}")) for code in codes]
     steps = steps_pct(gains)
     code = best_code(gains)
-    alpha, gate_step, plate_step = coupling_factor(figures)
-    idda, iddd = require(figures, ["idda", "iddd"])
+    nominal = run_of(runs, "code16")
+    alpha = coupling_factor(nominal)
+    idda, iddd = require(nominal, ["idda", "iddd"])
     power_uw = -1e6 * (idda * vdd + iddd * vddd)
     if power_uw <= 0:
         raise MeasurementError(f"supply current has the wrong sign ({power_uw} uW)")
@@ -135,141 +282,53 @@ def figures_from_run(figures, vdd, vddd, cc, temp_c, codes=CODES):
     result = {
         "gain": gains[code], "code": code,
         "gain_code0": gains[0], "gain_code16": gains[16], "gain_code31": gains[31],
+        "untrimmed_error_pct": 100.0 * (gains[16] / TARGET - 1),
         "step_min_pct": min(steps), "step_max_pct": max(steps),
         "monotonic": 1 if is_monotonic(gains) else 0,
-        "alpha": alpha, "gate_step_mv": 1e3 * gate_step, "plate_step_mv": 1e3 * plate_step,
-        "power_uw": power_uw, "ktc_uv": coupling_ktc_uv(cc, alpha, temp_c),
+        "alpha": alpha, "power_uw": power_uw, "ktc_uv": coupling_ktc_uv(cc, alpha, temp_c),
     }
+
+    # gate hold: the worst run
+    leftovers, peaks, drives = [], [], []
+    for name, figures in runs.items():
+        if name not in params:
+            raise MeasurementError(f"no parameters for run {name}")
+        gate, peak, drive = require(figures, ["gate_release", "hold_peak", "boot_vgs_max"])
+        leftovers.append(leftover_ppm(gate, step_of(params[name])))
+        peaks.append(peak)
+        drives.append(drive)
+    result["gate_left_ppm"] = max(leftovers)
+    result["hold_peak_mv"] = 1e3 * max(peaks)
+    result["boot_vgs_max"] = max(drives)
+
+    # settling at the phase edge, level by level
+    settled, taus = [], []
+    for level in SETTLE_LEVELS:
+        figures = run_of(runs, f"settle{level:+d}")
+        edge, early, late, final = require(figures, ["out_edge", "out_t1", "out_t2", "out_final"])
+        fraction = settled_fraction(edge, final)
+        tag = f"m{-level}" if level < 0 else f"p{level}"
+        result[f"settled_level_{tag}"] = fraction
+        settled.append(fraction)
+        taus.append(time_constant_ns(early, late, final))
+    result["settled_min"] = min(settled)
+    result["tau_ns"] = max(taus)
+
+    # stack headroom with the positive output at the top of its range
+    margins = headroom_mv(run_of(runs, "headroom"))
+    for device, margin in margins.items():
+        result[f"headroom_{device}_mv"] = margin
+    result["headroom_mv"] = min(margins.values())
+    result["out_high_v"] = require(run_of(runs, "headroom"), ["outp_end"])[0]
+
+    # the plate switch where a plain transmission gate is weakest
+    lag, gate = require(run_of(runs, "plate"), ["lagp_release", "gate_release"])
+    result["plate_lag_uv"] = 1e6 * abs(lag)
+    result["plate_gate_left_ppm"] = leftover_ppm(gate, step_of(params["plate"]))
+
     for code_index, gain in zip(codes, gains):
         result[f"gain_at_{code_index}"] = gain
     return result
-
-
-# deck
-
-def window(process):
-    key = process if process in STROBE else "tt"
-    return STROBE[key], STROBE[key] + TAP_DELAY[key]
-
-
-def fixture(vdd, vddd, header, netlist, strobe, tap_close):
-    def at(time_ns):
-        return f"{time_ns - START - 0.05:.4f}n"
-
-    return f"""
-.include {header}
-.include {netlist}
-
-* supplies and references
-VDDA VDDA 0 {vdd}
-VDDD VDDD 0 {vddd}
-IIBN 0 IBN 10u
-VCMRS VCMRS 0 0.50625
-RCMR VCMRS VCMR 600
-VCMIS VCMIS 0 {CM_PLATE}
-RCMI VCMIS VCMI 300
-
-* S/H output through its closed-loop output resistance, with 14 comparator gates and wire
-VSHP VSHPS 0 {VSH_CM}
-VSHN VSHNS 0 {VSH_CM}
-RSHP VSHPS VSHP 100
-RSHN VSHNS VSHN 100
-CSHP VSHP 0 160f
-CSHN VSHN 0 160f
-
-* trim pins
-VT4 T4S 0 0
-VT3 T3S 0 0
-VT2 T2S 0 0
-VT1 T1S 0 0
-VT0 T0S 0 0
-RT4 T4S T4 1k
-RT3 T3S T3 1k
-RT2 T2S T2 1k
-RT1 T1S T1 1k
-RT0 T0S T0 1k
-
-* strobe, tap switch and sampling switch drives, 100 ps edges through driver resistance
-VSMP SMPS 0 PULSE({vddd} 0 {at(strobe)} 100p 100p 50n 100n)
-RSMP SMPS SMP 200
-VTAP TAPONS 0 PULSE(0 {vddd} {at(tap_close)} 100p 100p 50n 100n)
-VTAPB TAPOFFS 0 PULSE({vddd} 0 {at(tap_close)} 100p 100p 50n 100n)
-RTAP TAPONS TAPON 200
-RTAPB TAPOFFS TAPOFF 200
-VSAM SAMONS 0 PULSE({vddd} 0 {at(SAMPLE_OPEN)} 100p 100p 50n 100n)
-VSAMB SAMOFFS 0 PULSE(0 {vddd} {at(SAMPLE_OPEN)} 100p 100p 50n 100n)
-RSAM SAMONS SAMON 200
-RSAMB SAMOFFS SAMOFF 200
-
-* ladder taps with the ladder's Thevenin resistance, tap switches as drawn in tapsel
-VTPP TAPPS 0 {LADDER_CM + TAP_DIFF / 2}
-VTPN TAPNS 0 {LADDER_CM - TAP_DIFF / 2}
-RTPP TAPPS TAPP 750
-RTPN TAPNS TAPN 750
-XTNP BOTP TAPON TAPP 0 sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XTPP BOTP TAPOFF TAPP VDDD sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
-XTNN BOTN TAPON TAPN 0 sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XTPN BOTN TAPOFF TAPN VDDD sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
-* estimate: 14 open tap switches and the bus wire
-CBUSP BOTP 0 120f
-CBUSN BOTN 0 120f
-
-XDUT VSHP VSHN BOTP BOTN OUTP OUTN T4 T3 T2 T1 T0 SMP VCMR IBN VDDD VDDA 0 resamp
-
-* S/H sampling pair as in sh_caps, and the idle pair's open switch, with 20 fF of wire a side
-CWP OUTP 0 20f
-CWN OUTN 0 20f
-XSNP OUTP SAMON HOLDP 0 sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XSPP OUTP SAMOFF HOLDP VDDD sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-XSNN OUTN SAMON HOLDN 0 sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XSPN OUTN SAMOFF HOLDN VDDD sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-XCSP HOLDP VCMI cap_cmim w=18.3u l=18.3u
-XCSN HOLDN VCMI cap_cmim w=18.3u l=18.3u
-XINP OUTP 0 IDLEP 0 sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XIPP OUTP VDDD IDLEP VDDD sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-XINN OUTN 0 IDLEN 0 sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XIPN OUTN VDDD IDLEN VDDD sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-XCIP IDLEP VCMI cap_cmim w=18.3u l=18.3u
-XCIN IDLEN VCMI cap_cmim w=18.3u l=18.3u
-"""
-
-
-def trim_deck(vdd, vddd, header, netlist, process, codes=CODES):
-    strobe, tap_close = window(process)
-    stop = READ - START + 0.1
-    before = strobe - START - 0.2
-    after = SAMPLE_OPEN - START - 0.1
-    lines = ["resamp_trim: gain at every trim code",
-             fixture(vdd, vddd, header, netlist, strobe, tap_close), ".control",
-             "save v(holdp) v(holdn) v(xdut.gp) v(xdut.gn) v(botp) v(botn) i(vdda) i(vddd)"]
-
-    for code in codes:
-        for bit in range(5):
-            level = vddd if (code >> bit) & 1 else 0
-            lines.append(f"alter vt{bit} dc = {level}")
-        for sign, residue in RESIDUES.items():
-            vsh = TAP_DIFF + residue
-            lines.append(f"alter vshp dc = {VSH_CM + vsh / 2:.6f}")
-            lines.append(f"alter vshn dc = {VSH_CM - vsh / 2:.6f}")
-            lines.append(f"tran 10p {stop:.3f}n 0 25p")
-            names = []
-            for side in "pn":
-                names.append(f"out{side}_{code}_{sign}")
-                lines.append(f"meas tran {names[-1]} find v(hold{side}) at={READ - START:.3f}n")
-                for tag, time in (("before", before), ("after", after)):
-                    names.append(f"bot{side}_{tag}_{code}_{sign}")
-                    lines.append(f"meas tran {names[-1]} find v(bot{side}) at={time:.3f}n")
-                    if code == 16:
-                        names.append(f"g{side}_{tag}_{code}_{sign}")
-                        lines.append(f"meas tran {names[-1]} find v(xdut.g{side}) at={time:.3f}n")
-            if code == 16 and sign == "pos":
-                names += ["idda", "iddd"]
-                lines.append(f"meas tran idda avg i(vdda) from=0 to={stop:.3f}n")
-                lines.append(f"meas tran iddd avg i(vddd) from=0 to={stop:.3f}n")
-            lines += [f"print {name}" for name in names]
-            lines.append("destroy all")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 def main():
@@ -279,10 +338,38 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     process = os.environ.get("SIGNOFF_PROCESS", "tt")
     header, netlist, folder = env["header"], env["netlist"], env["folder"]
-    cc = cap_from_netlist(netlist.read_text())
+    text = netlist.read_text()
+    cc = cap_from_netlist(text)
+    strobe, taps = window(process)
+    template = probe_deck(DECK.read_text(), text)
 
-    run = spice.run(trim_deck(vdd, vddd, header, netlist, process), "trim", folder)
-    figures = figures_from_run(run, vdd, vddd, cc, temp_c)
+    def simulate(run_names):
+        runs = {}
+        for name, values in run_names:
+            values = {**values, "strobe": f"{strobe}n", "tap_close": f"{taps}n"}
+            runs[name] = spice.run(deck(template, header, netlist, values), name, folder)
+        return runs
+
+    if "--gain-only" in sys.argv[1:]:
+        # the residue_gain row alone: a few codes, none of the other figures
+        code, gains = search_best(
+            lambda codes: {int(name[4:]): run_gain(figures)
+                           for name, figures in simulate(run_list(codes)[:len(codes)]).items()})
+        print(f"gain = {gains[code]:.6g}")
+        print(f"code = {code}")
+        for known in sorted(gains):
+            print(f"gain_at_{known} = {gains[known]:.6g}")
+        return
+
+    params = dict(run_list())
+    runs = simulate(run_list())
+    figures = figures_from_runs(runs, params, vdd, vddd, cc, temp_c)
+
+    startup = spice.run(deck(STARTUP_DECK.read_text(), header, netlist, {}), "startup", folder,
+                        expect=("startup_us", "current_drift_pct"))
+    figures["startup_us"] = startup["startup_us"]
+    figures["current_drift_pct"] = startup["current_drift_pct"]
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

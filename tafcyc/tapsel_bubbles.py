@@ -1,8 +1,8 @@
-"""Tap selector checks outside CI: one-bubble words and strobe timing.
+"""Tap selector checks outside CI: the decision path's timing and the one-bubble words.
 
-Run it as `python3 -m tafcyc.tapsel_bubbles [corner [timing]]`. The bubble deck
-resolves the comparators of each word in a scrambled order, so a tap that
-flickers on a partial word is caught as well as a wrong final tap.
+Run it as `python3 -m tafcyc.tapsel_bubbles [corner [part [folder]]]`, where part is
+all, timing or bubbles. Both decks are plain decks in benches/. This module picks the
+words for the bubble deck, runs the decks and measures what they write.
 """
 
 import os
@@ -14,27 +14,81 @@ import numpy as np
 
 from tafcyc import spice
 
+ROOT = Path(__file__).resolve().parent.parent
+TIMING_DECK = ROOT / "benches" / "tapsel_timing.sp"
+BUBBLE_DECK = ROOT / "benches" / "tapsel_bubbles.sp"
+TIMING_DATA = "tapsel_timing.txt"
+BUBBLE_DATA = "tapsel_bubbles.txt"
+
 COMPARATORS = 14
 LEVELS = 15
-SLOT = 6e-9
-WORD_AT = 1e-9
-EDGE = 50e-12
+MID_LEVEL = 7
 REFERENCE_LOW = 0.35
 STEP = 0.5 / 32
-BUBBLE_DATA = "tapsel_bubbles.txt"
-TIMING_DATA = "tapsel_timing.txt"
 
-PERIOD = 25e-9
-STROBE_AT = 15e-9
-STROBE_LATE = 2e-9
-FORCE_AFTER_RESET = 1e-9
-TIMING_INPUT = 0.140
-MID_LEVEL = 7
-RECOVERY = 1.5e-9
+# bubble deck
+SLOT = 6e-9
+WORD_AT = 1e-9
 SKEW = 0.2e-9
+WORDS_A_RUN = 16
 FLICKER = 0.25
-ROOT = Path(__file__).resolve().parent.parent
+BUS_TOLERANCE = 2e-3
 
+# timing deck
+TCLK = 25e-9
+PHASES = [(phase, phase - 1, phase - 1) for phase in range(1, 16)] + [(16, 9, MID_LEVEL), (17, 9, 9)]
+FORCED_PHASE = 16
+RECOVERY = 1.5e-9
+SETTLED_AFTER_STROBE = 8e-9
+LADDER_NODES = range(1, 32)
+
+
+def tap_level(node):
+    return REFERENCE_LOW + node * STEP
+
+
+def bus_nodes(level):
+    """Ladder nodes on BUSP and BUSN for SEL index level (d = level - 7)."""
+    return 2 + 2 * level, 30 - 2 * level
+
+
+def reference_nodes(index):
+    """Ladder nodes on REFP and REFN of comparator index."""
+    return 16 + (2 * index - 13), 16 - (2 * index - 13)
+
+
+def switch_gate(level, side):
+    """Gate node of the tap switch of level on side "p" or "n", and its kind: "n" and "p"
+    for a plain NMOS or PMOS switch, "b" for a bootstrapped NMOS switch."""
+    if level == 0:
+        return ("gn0", "n") if side == "p" else ("gp0", "p")
+    if level == LEVELS - 1:
+        return ("gp14", "p") if side == "p" else ("gn14", "n")
+    if level == MID_LEVEL:
+        return "sg7", "b"
+    return f"sg{side}{level}", "b"
+
+
+def gate_closed(value, level, side, vddd):
+    """True where the switch of level on side conducts, from its gate voltage."""
+    _, kind = switch_gate(level, side)
+    if kind == "p":
+        return value < vddd / 2
+    if kind == "n":
+        return value > vddd / 2
+    node = bus_nodes(level)[0 if side == "p" else 1]
+    return value > tap_level(node) + vddd / 2
+
+
+def gate_moved(values, level, side, vddd):
+    """True if an open switch's gate moved a quarter of the supply towards closing."""
+    _, kind = switch_gate(level, side)
+    if kind == "p":
+        return values.min(initial=vddd) < (1 - FLICKER) * vddd
+    return values.max(initial=0.0) > FLICKER * vddd
+
+
+# bubble words
 
 def clean_word(fired):
     return [1 if index < fired else 0 for index in range(COMPARATORS)]
@@ -53,165 +107,45 @@ def words():
     return found
 
 
-def bus_nodes(level):
-    """Ladder nodes on BUSP and BUSN for SEL index level (d = level - 7)."""
-    return 2 + 2 * level, 30 - 2 * level
-
-
-def reference_nodes(index):
-    """Ladder nodes on REFP and REFN of comparator index."""
-    return 16 + (2 * index - 13), 16 - (2 * index - 13)
-
-
-def pwl(points):
-    return " ".join(f"{time:.4e} {value}" for time, value in points)
+def plan():
+    """Slots as (bits, force, fired): every word, then the clean words forced."""
+    slots = [(bits, False, fired) for fired, _, bits in words()]
+    slots += [(clean_word(fired), True, fired) for fired in range(LEVELS)]
+    return slots
 
 
 def resolve_delay(index):
-    """Extra delay of comparator index. Any four neighbours, which is all that one
-    level's decoder sees, resolve at different times and out of order. Four delays
-    keep the number of source breakpoints, and so the run time, small."""
+    """Extra delay of comparator index, as in the bubble deck. Any four neighbours,
+    which is all that one level's decoder sees, resolve at different times and out of
+    order."""
     return (3 * index) % 4 * SKEW
 
 
-def levels_to_pwl(levels, high, delay=0.0):
-    """Piecewise-linear source text for one input over all slots."""
-    points = [(0.0, 0)]
-    for slot, level in enumerate(levels):
-        start = slot * SLOT
-        value = high if level else 0
-        points += [(start + WORD_AT + delay, 0), (start + WORD_AT + delay + EDGE, value),
-                   (start + SLOT - EDGE, value), (start + SLOT, 0)]
-    return pwl(points)
+def runs(slots, per_run=WORDS_A_RUN):
+    """Groups of slots for one deck each. Every group starts with the slot before it
+    (a mid-scale word for the first), so each checked word follows a word."""
+    groups = []
+    previous = (clean_word(MID_LEVEL), False, MID_LEVEL)
+    for start in range(0, len(slots), per_run):
+        group = [previous] + slots[start:start + per_run]
+        groups.append(group)
+        previous = group[-1]
+    return groups
 
 
-def tapsel_instance():
-    ops = " ".join(f"op{index}" for index in range(COMPARATORS))
-    ons = " ".join(f"on{index}" for index in range(COMPARATORS))
-    even = " ".join(f"n{node}" for node in range(2, 31, 2))
-    sels = " ".join(f"sel{level}" for level in range(LEVELS))
-    return f"Xdut {ops} {ons} force {even} busp busn {sels} vddd 0 tapsel"
-
-
-def reference_lines():
-    taps = " ".join(f"n{node}" for node in range(1, 32))
-    return ["VREFP vrefp 0 0.85", "VREFN vrefn 0 0.35", f"Xladder vrefp vrefn {taps} ladder"]
-
-
-def control(vectors, data, stop, step, largest, saved=(), after=()):
-    return [".save " + " ".join(list(vectors) + list(saved)),
-            f".tran {step:.4e} {stop:.4e} 0 {largest:.4e}",
-            ".control", "set wr_singlescale", "set wr_vecnames", "run",
-            f"wrdata {data} " + " ".join(vectors), *after, ".endc", ".end"]
-
-
-def bubble_deck(header, netlist, slots):
-    """slots: list of (bits, force). Returns the deck text."""
-    lines = ["* tapsel one-bubble words", f".include {header}", f".include {netlist}", ""]
-    lines.append("VDDD vddd 0 {vddd}")
-    lines += reference_lines()
-    lines.append("")
-
-    lines.append("* comparator outputs through their driver resistance")
+def run_params(group):
+    """The .param values of the bubble deck for one group of slots."""
+    params = {"slots": len(group)}
     for index in range(COMPARATORS):
-        fired = [bits[index] for bits, _ in slots]
-        missed = [1 - bits[index] for bits, _ in slots]
-        delay = resolve_delay(index)
-        lines.append(f"VOP{index} sop{index} 0 PWL({levels_to_pwl(fired, '{vddd}', delay)})")
-        lines.append(f"ROP{index} sop{index} op{index} 200")
-        lines.append(f"VON{index} son{index} 0 PWL({levels_to_pwl(missed, '{vddd}', delay)})")
-        lines.append(f"RON{index} son{index} on{index} 200")
-    force_points = [(0.0, 0)]
-    for slot, (_, forced) in enumerate(slots):
-        start = slot * SLOT
-        level = "{vddd}" if forced else 0
-        force_points += [(start + EDGE, level), (start + SLOT, level)]
-    lines.append(f"VFORCE sforce 0 PWL({pwl(force_points)})")
-    lines.append("RFORCE sforce force 200")
-    lines.append("")
-
-    lines.append("* coupling capacitors as a plain load")
-    lines.append("CBUSP busp 0 0.5p")
-    lines.append("CBUSN busn 0 0.5p")
-    lines.append(tapsel_instance())
-    lines.append("")
-
-    vectors = [f"v(sel{level})" for level in range(LEVELS)]
-    vectors += [f"v(xdut.gn{level})" for level in range(LEVELS)]
-    vectors += [f"v(xdut.gp{level})" for level in range(LEVELS)]
-    vectors += ["v(busp)", "v(busn)"]
-    lines += control(vectors, BUBBLE_DATA, len(slots) * SLOT, 20e-12, 50e-12)
-    return "\n".join(lines) + "\n"
+        params[f"op{index}"] = sum(bits[index] << slot for slot, (bits, _, _) in enumerate(group))
+    params["force"] = sum(int(forced) << slot for slot, (_, forced, _) in enumerate(group))
+    return params
 
 
-def timing_deck(header, netlist):
-    """Fourteen comparators and tapsel, three strobes: FORCE low, FORCE high, FORCE low."""
-    lines = ["* tapsel strobe timing", f".include {header}", f".include {netlist}", ""]
-    lines.append("VDDA vdda 0 {vdd}")
-    lines.append("VDDD vddd 0 {vddd}")
-    lines += reference_lines()
-    lines.append("")
-
-    lines.append("* S/H output through its output resistance")
-    lines.append(f"VSHP sshp 0 {0.6 + TIMING_INPUT / 2}")
-    lines.append(f"VSHN sshn 0 {0.6 - TIMING_INPUT / 2}")
-    lines.append("RSHP sshp vshp 300")
-    lines.append("RSHN sshn vshn 300")
-    lines.append("CSHP vshp 0 1p")
-    lines.append("CSHN vshn 0 1p")
-    lines.append("")
-
-    # strobe high from 15 ns to a little after the next phase edge
-    high = PERIOD - STROBE_AT + STROBE_LATE
-    lines.append(f"VSTB sstb 0 PULSE(0 {{vddd}} {STROBE_AT:.4e} 100p 100p {high:.4e} {PERIOD:.4e})")
-    lines.append("RSTB sstb stb 100")
-    # FORCE moves while the comparators are reset, after the strobe has fallen
-    first = PERIOD + STROBE_LATE + FORCE_AFTER_RESET
-    second = first + PERIOD
-    lines.append(f"VFORCE sforce 0 PWL(0 0 {first:.4e} 0 {first + 100e-12:.4e} {{vddd}}"
-                 f" {second:.4e} {{vddd}} {second + 100e-12:.4e} 0)")
-    lines.append("RFORCE sforce force 200")
-    lines.append("")
-
-    lines.append("* comparators")
-    for index in range(COMPARATORS):
-        refp, refn = reference_nodes(index)
-        lines.append(f"Xcomp{index} vshp vshn n{refp} n{refn} stb op{index} on{index} vdda 0 comparator")
-    lines.append("")
-
-    # The bottom plates follow VSH until the strobe and are let go at the strobe,
-    # as in the stage. The gate side of each coupling capacitor is held at 0.5 V
-    # until the strobe and then floats on its gate and wiring capacitance.
-    lines.append("* coupling capacitors and their sampling and hold switches")
-    lines.append("Xstbb stbb stb vddd 0 sg13g2_inv_2")
-    for side in ("p", "n"):
-        lines.append(f"XMBN{side} bus{side} stbb vsh{side} 0 sg13_lv_nmos w=4u l=0.13u ng=1"
-                     " ad=1.36p as=1.36p pd=8.68u ps=8.68u")
-        lines.append(f"XMBP{side} bus{side} stb vsh{side} vddd sg13_lv_pmos w=8u l=0.13u ng=1"
-                     " ad=2.72p as=2.72p pd=16.68u ps=16.68u")
-        lines.append(f"XCC{side} bus{side} gate{side} cap_cmim w=20u l=20u")
-        lines.append(f"CBOT{side} bus{side} 0 60f")
-        lines.append(f"CGATE{side} gate{side} 0 70f")
-        lines.append(f"XMH{side} gate{side} stbb vhold 0 sg13_lv_nmos w=2u l=0.13u ng=1"
-                     " ad=0.68p as=0.68p pd=4.68u ps=4.68u")
-    lines.append("VHOLD vhold 0 0.5")
-    lines.append(tapsel_instance())
-    lines.append("")
-
-    vectors = ["v(stb)", "v(force)", "v(busp)", "v(busn)"]
-    vectors += [f"v(sel{level})" for level in range(LEVELS)]
-    vectors += [f"v(xdut.gn{level})" for level in range(LEVELS)]
-    vectors += [f"v(xdut.gp{level})" for level in range(LEVELS)]
-    vectors += [f"v(op{index})" for index in range(COMPARATORS)]
-    vectors += [f"v(on{index})" for index in range(COMPARATORS)]
-    vectors += [f"v(n{node})" for node in range(1, 32)]
-    ladder = ["let ladder_kohm = 0.5e-3 / abs(i(vrefp)[0])", "print ladder_kohm"]
-    lines += control(vectors, TIMING_DATA, 3 * PERIOD, 10e-12, 20e-12, ["i(vrefp)"], ladder)
-    return "\n".join(lines) + "\n"
-
+# records
 
 def read_data(path):
-    """Columns of a wrdata file by vector name. Raises on a missing or garbled file."""
+    """Columns of a wrdata file by vector name, v() taken off. Raises on a missing or garbled file."""
     path = Path(path)
     if not path.is_file():
         raise spice.SimulationError(f"{path} is missing")
@@ -229,191 +163,284 @@ def read_data(path):
         raise spice.SimulationError(f"{path}: time is missing or not increasing")
     if not np.all(np.isfinite(rows)):
         raise spice.SimulationError(f"{path}: values are not finite")
-    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
+    data = {}
+    for column, name in enumerate(names):
+        name = name.lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        data.setdefault(name, rows[:, column])
+    return data
+
+
+def column(data, name):
+    if name not in data:
+        raise spice.SimulationError(f"{name} is not in the data")
+    return data[name]
 
 
 def at(data, name, time):
-    if name not in data:
-        raise spice.SimulationError(f"{name} is not in the data")
-    return float(np.interp(time, data["time"], data[name]))
+    return float(np.interp(time, data["time"], column(data, name)))
+
+
+def crossing(data, name, level, after, rising=True):
+    """First time after `after` that name crosses level in the given direction, or None."""
+    time, values = data["time"], column(data, name)
+    start = max(int(np.searchsorted(time, after)), 1)
+    before, now = values[start - 1:-1], values[start:]
+    hits = np.nonzero((before < level) & (now >= level) if rising else (before > level) & (now <= level))[0]
+    if not len(hits):
+        return None
+    index = start + hits[0]
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 
 
 def high_levels(data, prefix, time, threshold):
-    return [level for level in range(LEVELS) if at(data, f"{prefix}{level})", time) > threshold]
+    return [level for level in range(LEVELS) if at(data, f"{prefix}{level}", time) > threshold]
 
 
-def tap_level(node):
-    return REFERENCE_LOW + node * STEP
-
-
-def crossing(data, name, threshold, start, rising=True):
-    """First time after start at which name crosses threshold, or None."""
-    if name not in data:
-        raise spice.SimulationError(f"{name} is not in the data")
-    time, value = data["time"], data[name]
-    after = np.nonzero(time >= start)[0]
-    if after.size < 2:
-        return None
-    time, value = time[after], value[after]
-    above = value > threshold
-    change = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    if not change.size:
-        return None
-    index = change[0]
-    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
-    return float(time[index] + fraction * (time[index + 1] - time[index]))
-
-
-def low_levels(data, prefix, time, threshold):
-    return [level for level in range(LEVELS) if at(data, f"{prefix}{level})", time) < threshold]
-
-
-def flickers(data, start, stop, allowed, vddd):
-    """Levels other than allowed whose switch gates move a quarter of the supply
-    towards closing at any time from start to stop."""
-    window = (data["time"] >= start) & (data["time"] <= stop)
-    found = []
-    for level in range(LEVELS):
-        if level == allowed:
-            continue
-        for name in (f"v(xdut.gn{level})", f"v(xdut.gp{level})"):
-            if name not in data:
-                raise spice.SimulationError(f"{name} is not in the data")
-        gate_n = data[f"v(xdut.gn{level})"][window]
-        gate_p = data[f"v(xdut.gp{level})"][window]
-        if gate_n.max(initial=0.0) > FLICKER * vddd or gate_p.min(initial=vddd) < (1 - FLICKER) * vddd:
-            found.append(level)
+def closed_taps(data, prefix, time, vddd):
+    """Levels whose switch conducts at time, on each side."""
+    found = {}
+    for side in "pn":
+        found[side] = [level for level in range(LEVELS)
+                       if gate_closed(at(data, prefix + switch_gate(level, side)[0], time), level, side, vddd)]
     return found
 
 
-def check(data, slots, vddd):
-    """Failures as text, one for each slot that goes wrong."""
+def edge_of(data, prefix, level, side, vddd, after, closing=True):
+    """First time after `after` that the switch of level on side starts (closing) or
+    stops conducting."""
+    gate, kind = switch_gate(level, side)
+    if kind == "b":
+        threshold = tap_level(bus_nodes(level)[0 if side == "p" else 1]) + vddd / 2
+    else:
+        threshold = vddd / 2
+    rising = (kind != "p") == closing
+    return crossing(data, prefix + gate, threshold, after, rising=rising)
+
+
+# bubble check
+
+def flickers(data, prefix, start, stop, expected, vddd):
+    """Switches other than the expected one whose gate moved towards closing in the window."""
+    time = data["time"]
+    window = (time >= start) & (time <= stop)
+    found = []
+    for level in range(LEVELS):
+        for side in "pn":
+            if level == expected:
+                continue
+            values = column(data, prefix + switch_gate(level, side)[0])[window]
+            if gate_moved(values, level, side, vddd):
+                found.append(level)
+    return sorted(set(found))
+
+
+def check(data, slots, vddd, prefix="xdut.", first=1):
+    """Failures as text, one for each checked slot that goes wrong. Slots before first
+    only set what SEL must hold through the next reset."""
     failures = []
     half = vddd / 2
     held = None
     for slot, (bits, forced, fired) in enumerate(slots):
         start = slot * SLOT
         name = f"slot {slot} word {''.join(map(str, bits))}{' forced' if forced else ''}"
+        settled = start + SLOT - 0.2e-9
+        checked = slot >= first
 
         # reset: no tap, SEL still holds the last level
         reset_time = start + WORD_AT - 0.1e-9
-        if slot:
-            if high_levels(data, "v(xdut.gn", reset_time, half) or low_levels(data, "v(xdut.gp", reset_time, half):
+        if checked and slot:
+            closed = closed_taps(data, prefix, reset_time, vddd)
+            if closed["p"] or closed["n"]:
                 failures.append(f"{name}: tap while reset")
-            if held is not None and high_levels(data, "v(sel", reset_time, half) != [held]:
+            if held is not None and high_levels(data, "sel", reset_time, half) != [held]:
                 failures.append(f"{name}: SEL did not hold {held} through the reset")
 
-        # decision
-        settled = start + SLOT - 0.2e-9
-        selected = high_levels(data, "v(sel", settled, half)
-        closed = high_levels(data, "v(xdut.gn", settled, half)
-        closed_p = low_levels(data, "v(xdut.gp", settled, half)
+        selected = high_levels(data, "sel", settled, half)
+        held = selected[0] if len(selected) == 1 else None
+        if not checked:
+            continue
         if len(selected) != 1:
             failures.append(f"{name}: SEL {selected}")
-            held = None
             continue
         level = selected[0]
-        held = level
         if abs(level - fired) > 1 or (bits == clean_word(fired) and level != fired):
             failures.append(f"{name}: SEL {level} for {fired} fired")
         expected = MID_LEVEL if forced else level
-        if closed != [expected] or closed_p != [expected]:
-            failures.append(f"{name}: taps {closed} and {closed_p}, expected {expected}")
+        closed = closed_taps(data, prefix, settled, vddd)
+        if closed["p"] != [expected] or closed["n"] != [expected]:
+            failures.append(f"{name}: taps {closed['p']} and {closed['n']}, expected {expected}")
             continue
-        wrong = flickers(data, start + 0.5e-9, start + SLOT, expected, vddd)
+        wrong = flickers(data, prefix, start + 0.5e-9, start + SLOT, expected, vddd)
         if wrong:
             failures.append(f"{name}: taps {wrong} moved while the word resolved")
-        for bus, node in zip(("v(busp)", "v(busn)"), bus_nodes(expected)):
+        for bus, node in zip(("busp", "busn"), bus_nodes(expected)):
             error = abs(at(data, bus, settled) - tap_level(node))
-            if error > 2e-3:
+            if error > BUS_TOLERANCE:
                 failures.append(f"{name}: {bus} {error * 1e3:.2f} mV from node {node}")
     return failures
 
 
+# timing deck
+
+def time_constant(time, error, start, stop):
+    """Time constant of a decaying error, from the last times it exceeds 30 % and 3 % of
+    its value at start, before stop. None when it never falls that far."""
+    window = (time >= start) & (time < stop)
+    times, values = time[window], np.abs(error[window])
+    if not len(values) or values[0] <= 0:
+        return None
+    first = values[0]
+
+    def last_above(fraction):
+        above = np.nonzero(values > fraction * first)[0]
+        return times[above[-1]] if len(above) else times[0]
+
+    late = last_above(0.03)
+    if late >= times[-1]:
+        return None
+    return (late - last_above(0.3)) / np.log(10)
+
+
 def timing(data, vddd):
-    """Figures of the timing deck. Raises when an edge is missing."""
+    """Figures and failures of the timing deck. Raises when an edge is missing."""
     half = vddd / 2
     figures, failures = {}, []
-    closes, closes_p, decodes = [], [], []
-    decided = high_levels(data, "v(sel", STROBE_AT + 8e-9, half)
-    if len(decided) != 1:
-        raise spice.SimulationError(f"SEL {decided} after the first strobe")
-    decided = decided[0]
-    figures["decided_level"] = decided
-    for strobe, level in enumerate((decided, MID_LEVEL, decided)):
-        edge = strobe * PERIOD + STROBE_AT
-        strobe_rise = crossing(data, "v(stb)", half, edge - 1e-9)
-        close = crossing(data, f"v(xdut.gn{level})", half, edge - 1e-9)
-        if strobe_rise is None or close is None:
-            raise spice.SimulationError(f"strobe {strobe}: no strobe or no tap {level}")
-        close_p = crossing(data, f"v(xdut.gp{level})", half, edge - 1e-9, rising=False)
-        if close_p is None:
-            raise spice.SimulationError(f"strobe {strobe}: PMOS switch of tap {level} never closes")
-        closes.append(close - strobe_rise)
-        closes_p.append(close_p - strobe_rise)
+    time = data["time"]
+    rows = []
+    level_errors = 0
+    for phase, decided, tap in PHASES:
+        edge = crossing(data, "clk", half, phase * TCLK - 1e-9)
+        following = crossing(data, "clk", half, (phase + 1) * TCLK - 1e-9)
+        if edge is None or following is None:
+            raise spice.SimulationError(f"phase {phase}: no clock edge")
+        strobe = crossing(data, "stb", half, edge + 5e-9)
+        smp_fall = crossing(data, "smp", half, edge + 5e-9, rising=False)
+        if strobe is None or smp_fall is None:
+            raise spice.SimulationError(f"phase {phase}: no strobe or SMP fall")
 
-        # last comparator output to the tap, whichever rail each comparator drives
+        # A level next to the ideal one is within the redundancy. It is counted, and the
+        # timing is taken on the tap that was chosen.
+        settled = strobe + SETTLED_AFTER_STROBE
+        chosen = high_levels(data, "sel", settled, half)
+        if len(chosen) != 1 or abs(chosen[0] - decided) > 1:
+            failures.append(f"phase {phase}: SEL {chosen}, expected {decided}")
+            continue
+        if chosen[0] != decided:
+            level_errors += 1
+            decided = chosen[0]
+            if phase != FORCED_PHASE:
+                tap = decided
+
         resolved = []
         for index in range(COMPARATORS):
-            rails = [crossing(data, f"v({rail}{index})", half, edge - 1e-9) for rail in ("op", "on")]
-            rails = [time for time in rails if time is not None]
+            rails = [crossing(data, f"{rail}{index}", half, strobe - 0.1e-9) for rail in ("op", "on")]
+            rails = [moment for moment in rails if moment is not None and moment < following]
             if not rails:
-                raise spice.SimulationError(f"strobe {strobe}: comparator {index} never resolves")
+                raise spice.SimulationError(f"phase {phase}: comparator {index} never resolves")
             resolved.append(min(rails))
-        decodes.append(close - max(resolved))
+        last = max(resolved)
 
-        # one tap a side, and none while reset
-        before = edge - 0.5e-9
-        if high_levels(data, "v(xdut.gn", before, half):
-            failures.append(f"strobe {strobe}: tap closed while reset")
-        settled = edge + 8e-9
-        if high_levels(data, "v(xdut.gn", settled, half) != [level]:
-            failures.append(f"strobe {strobe}: taps {high_levels(data, 'v(xdut.gn', settled, half)}")
-        if high_levels(data, "v(sel", settled, half) != [decided]:
-            failures.append(f"strobe {strobe}: SEL {high_levels(data, 'v(sel', settled, half)}")
+        closes, opens = [], []
+        for side in "pn":
+            close = edge_of(data, "xtap.", tap, side, vddd, strobe)
+            if close is None or close > following:
+                raise spice.SimulationError(f"phase {phase}: tap {tap} on side {side} never closes")
+            opened = edge_of(data, "xtap.", tap, side, vddd, following - 1e-9, closing=False)
+            if opened is None:
+                raise spice.SimulationError(f"phase {phase}: tap {tap} on side {side} never opens")
+            closes.append(close)
+            opens.append(opened)
+        close, opened = max(closes), min(opens)
 
-        # ladder taps and bus 1.5 ns after the switches close
-        sample = close + RECOVERY
-        worst = max(abs(at(data, f"v(n{node})", sample) - tap_level(node)) for node in range(1, 32))
-        bus = max(abs(at(data, name, sample) - tap_level(node))
-                  for name, node in zip(("v(busp)", "v(busn)"), bus_nodes(level)))
-        positive, negative = bus_nodes(level)
-        differential = (at(data, "v(busp)", sample) - at(data, "v(busn)", sample)
-                        - tap_level(positive) + tap_level(negative))
-        figures[f"ladder_error_mv_{strobe}"] = worst * 1e3
-        figures[f"bus_error_mv_{strobe}"] = bus * 1e3
-        figures[f"bus_differential_error_mv_{strobe}"] = abs(differential) * 1e3
+        sample = "s1" if phase % 2 else "s2"
+        sample_open = crossing(data, sample, half, following - 1e-9, rising=False)
+        smp_rise = crossing(data, "smp", half, following - 1e-9)
+        kick = crossing(data, "xcomp0.clkb", half, strobe - 0.5e-9, rising=False)
+        releases = []
+        for side in "pn":
+            gap = column(data, f"xresamp.bg{side}") - column(data, f"vsh{side}")
+            release = crossing({"time": time, "gap": gap}, "gap", 0.3, smp_fall - 1e-9, rising=False)
+            releases.append(release)
+        if None in (sample_open, smp_rise, kick) or None in releases:
+            raise spice.SimulationError(f"phase {phase}: no S/H sampling, SMP, kick or plate release edge")
 
-    # SEL after the first strobe falls
-    strobe_fall = crossing(data, "v(stb)", half, STROBE_AT + 1e-9, rising=False)
-    sel_fall = crossing(data, f"v(sel{decided})", half, STROBE_AT + 1e-9, rising=False)
-    if strobe_fall is None:
-        raise spice.SimulationError("the strobe never falls")
-    hold_end = sel_fall if sel_fall is not None else float(data["time"][-1])
-    figures["sel_hold_ns"] = (hold_end - strobe_fall) * 1e9
+        # Each node's own level is where it sits at the end of the phase, so that the
+        # drop of the reference sources is not taken for settling.
+        quiet = following - 0.5e-9
+        taus, left = [], []
+        for side, node in zip("pn", bus_nodes(tap)):
+            error = column(data, f"bot{side}") - at(data, f"n{node}", quiet)
+            tau = time_constant(time, error, strobe, following)
+            if tau is None:
+                failures.append(f"phase {phase}: plate {side} never settles")
+                tau = float("nan")
+            taus.append(tau)
+            step = abs(np.interp(strobe, time, error))
+            left.append(abs(np.interp(following, time, error)) / step if step else float("nan"))
 
-    # The first strobe starts from the power-up state, so the third one is the
-    # normal decision that the forced one is compared with.
-    figures["tap_delay_first_ns"] = closes[0] * 1e9
-    figures["tap_delay_ns"] = closes[2] * 1e9
-    figures["tap_delay_forced_ns"] = closes[1] * 1e9
-    figures["tap_delay_skew_ns"] = abs(closes[1] - closes[2]) * 1e9
-    figures["tap_delay_gp_ns"] = closes_p[2] * 1e9
-    figures["tap_delay_gp_forced_ns"] = closes_p[1] * 1e9
-    figures["decode_delay_ns"] = decodes[2] * 1e9
-    figures["decode_delay_forced_ns"] = decodes[1] * 1e9
-    figures["ladder_error_mv"] = max(figures[f"ladder_error_mv_{strobe}"] for strobe in range(3))
-    figures["bus_error_mv"] = max(figures[f"bus_error_mv_{strobe}"] for strobe in range(3))
-    figures["bus_differential_error_mv"] = max(figures[f"bus_differential_error_mv_{strobe}"]
-                                               for strobe in range(3))
+        sample_time = close + RECOVERY
+        ladder = max(abs(at(data, f"n{node}", sample_time) - at(data, f"n{node}", quiet)) for node in LADDER_NODES)
+
+        closed = closed_taps(data, "xtap.", settled, vddd)
+        if closed["p"] != [tap] or closed["n"] != [tap]:
+            failures.append(f"phase {phase}: taps {closed['p']} and {closed['n']}, expected {tap}")
+        before = closed_taps(data, "xtap.", strobe - 0.5e-9, vddd)
+        if before["p"] or before["n"]:
+            failures.append(f"phase {phase}: taps {before['p']} and {before['n']} closed before the strobe")
+
+        rows.append({
+            "phase": phase, "tap": tap,
+            "strobe": (strobe - edge) * 1e9,
+            "lead": (strobe - smp_fall) * 1e9,
+            "decision": (last - strobe) * 1e9,
+            "decode": (close - last) * 1e9,
+            "close": (close - edge) * 1e9,
+            "tau": max(taus) * 1e9,
+            "left": max(left) * 100,
+            "ladder": ladder * 1e3,
+            "open_after_sample": (opened - sample_open) * 1e9,
+            "smp_after_open": (smp_rise - opened) * 1e9,
+            "release_before_kick": (kick - max(releases)) * 1e9,
+        })
+
+    if not rows:
+        return {"level_errors": level_errors}, failures
+    figures["level_errors"] = level_errors
+    levels_run = [row for row in rows if row["phase"] < FORCED_PHASE]
+    for row in levels_run:
+        figures[f"plate_tau_ns_{row['tap']}"] = row["tau"]
+    figures["plate_tau_ns"] = max(row["tau"] for row in levels_run)
+    figures["plate_left_pct"] = max(row["left"] for row in levels_run)
+    figures["strobe_ns_min"] = min(row["strobe"] for row in rows)
+    figures["strobe_ns_max"] = max(row["strobe"] for row in rows)
+    figures["smp_lead_ns"] = min(row["lead"] for row in rows)
+    figures["decision_ns"] = max(row["decision"] for row in rows)
+    figures["decode_ns"] = max(row["decode"] for row in rows)
+    figures["tap_close_ns"] = max(row["close"] for row in rows)
+    figures["ladder_error_mv"] = max(row["ladder"] for row in rows)
+    figures["tap_open_after_sample_ns"] = min(row["open_after_sample"] for row in rows)
+    figures["smp_after_tap_open_ns"] = min(row["smp_after_open"] for row in rows)
+    figures["release_before_kick_ns"] = min(row["release_before_kick"] for row in rows)
+    forced = [row for row in rows if row["phase"] == FORCED_PHASE]
+    decided = [row for row in rows if row["phase"] == FORCED_PHASE + 1]
+    if forced and decided:
+        figures["forced_skew_ns"] = forced[0]["close"] - decided[0]["close"]
     return figures, failures
 
 
-def plan():
-    """Slots as (bits, force, fired): every word, then the clean words forced."""
-    slots = [(bits, False, fired) for fired, _, bits in words()]
-    slots += [(clean_word(fired), True, fired) for fired in range(LEVELS)]
-    return slots
+# runs
+
+def deck(template, header, netlist, params=None):
+    """The plain deck with the models and cells included and the run's .param lines last."""
+    title, body = template.split("\n", 1)
+    if "\n.end" not in body:
+        raise spice.SimulationError("the deck has no .end line")
+    lines = "".join(f".param {name} = {value}\n" for name, value in (params or {}).items())
+    head, tail = body.rsplit("\n.end", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{head}\n{lines}.end{tail}"
 
 
 def simulate():
@@ -422,41 +449,48 @@ def simulate():
     if "SIGNOFF_VDDD" not in os.environ:
         raise spice.SimulationError("SIGNOFF_VDDD is not set")
     vddd = float(os.environ["SIGNOFF_VDDD"])
+    part = os.environ.get("TAPSEL_PART", "all")
+    failures = []
 
-    printed = spice.run(timing_deck(found["header"], found["netlist"]), "tapsel_timing",
-                        found["folder"], expect=("ladder_kohm",))
-    figures, failures = timing(read_data(found["folder"] / TIMING_DATA), vddd)
-    figures["ladder_kohm"] = printed["ladder_kohm"]
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}", flush=True)
+    if part in ("all", "timing"):
+        text = deck(TIMING_DECK.read_text(), found["header"], found["netlist"])
+        printed = spice.run(text, "tapsel_timing", found["folder"], expect=("ladder_kohm",))
+        figures, failed = timing(read_data(found["folder"] / TIMING_DATA), vddd)
+        figures["ladder_kohm"] = printed["ladder_kohm"]
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}", flush=True)
+        failures += failed
 
-    slots = plan() if os.environ.get("TAPSEL_PART") != "timing" else []
-    if slots:
-        text = bubble_deck(found["header"], found["netlist"], [(bits, forced) for bits, forced, _ in slots])
-        spice.run(text, "tapsel_bubbles", found["folder"])
-        failures += check(read_data(found["folder"] / BUBBLE_DATA), slots, vddd)
+    count = 0
+    if part in ("all", "bubbles"):
+        template = BUBBLE_DECK.read_text()
+        for number, group in enumerate(runs(plan())):
+            folder = found["folder"] / f"bubbles{number:02d}"
+            spice.run(deck(template, found["header"], found["netlist"], run_params(group)),
+                      "tapsel_bubbles", folder)
+            failures += [f"run {number} {line}" for line in check(read_data(folder / BUBBLE_DATA), group, vddd)]
+            count += len(group) - 1
 
     for line in failures:
         print(line)
-    print(f"words = {len(slots)}")
+    print(f"words = {count}")
     print(f"failures = {len(failures)}")
     return 1 if failures else 0
 
 
-def launch(corner, part):
-    """Run this module through signoff sim at one corner, from the project root.
-    part "timing" leaves out the bubble deck, which takes about ten minutes at tt."""
-    folder = ROOT / "build" / "tapsel_bubbles"
+def launch(corner, part, out):
+    """Run this module through signoff sim at one corner, from the project root."""
+    folder = ROOT / out
     folder.mkdir(parents=True, exist_ok=True)
     config = folder / "tapsel_bubbles.toml"
     config.write_text('include = "signoff/tafcyc.toml"\n\n'
                       '[[bench]]\n'
                       'name = "tapsel_bubbles"\n'
                       'command = "python3 -m tafcyc.tapsel_bubbles"\n'
-                      'cell = ["comparator", "ladder", "tapsel"]\n'
-                      'minutes = 40\n')
+                      'cell = ["comparator", "ladder", "tapsel", "clkgen", "resamp", "bias"]\n'
+                      'minutes = 60\n')
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "tapsel_bubbles",
-               "--corner", corner, "--out", f"build/tapsel_bubbles/{corner}_{part}", "-j", "1"]
+               "--corner", corner, "--out", f"{out}/{corner}_{part}", "-j", "1"]
     environment = dict(os.environ, TAPSEL_PART=part)
     return subprocess.run(command, cwd=ROOT, env=environment).returncode
 
@@ -466,7 +500,10 @@ def main(arguments):
         return simulate()
     corner = arguments[0] if arguments else "tt"
     part = arguments[1] if len(arguments) > 1 else "all"
-    return launch(corner, part)
+    out = arguments[2] if len(arguments) > 2 else "build/tapsel_bubbles"
+    if part not in ("all", "timing", "bubbles"):
+        raise SystemExit(f"unknown part {part}")
+    return launch(corner, part, out)
 
 
 if __name__ == "__main__":

@@ -147,6 +147,59 @@ def test_main_prints_codes_and_power(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(adc_levels, "simulate", lambda env, fclk: runs)
     monkeypatch.setattr(adc_levels.spice, "environment", lambda: {"folder": tmp_path})
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    # the model one code high at level 3 and one low at level 9
+    def model(env, values):
+        codes = [levels.ideal_code(value) for value in values]
+        codes[3] += 1
+        codes[9] -= 1
+        return codes
+    monkeypatch.setattr(adc_levels, "model_codes", model)
     assert adc_levels.main() == 0
     out = capsys.readouterr().out
     assert "max_code_error_lsb = 2" in out and "power_mw = 1.6000" in out
+    # level 4 converted 2 high, so the model is 2 below it there
+    assert "model_rms_code_error_lsb = 0.6124" in out
+    assert "model_worst_code_difference = -2" in out
+
+
+def test_a_failed_model_run_fails_the_bench(tmp_path, monkeypatch):
+    runs = halves(tmp_path, {})
+    monkeypatch.setattr(adc_levels, "simulate", lambda env, fclk: runs)
+    monkeypatch.setattr(adc_levels.spice, "environment", lambda: {"folder": tmp_path})
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+
+    def broken(env, values):
+        raise adc_levels.spice.SimulationError("ngspice exited 1")
+    monkeypatch.setattr(adc_levels, "model_codes", broken)
+    assert adc_levels.main() == 1
+
+
+def write_log(folder, skip=None):
+    lines = []
+    for index, level in enumerate(levels.levels()):
+        ideal = levels.ideal_code(level)
+        code = ideal + (1 if index == 5 else 0)
+        for name, value in ((f"level_{index:02d}_mv", 1e3 * level), (f"code_{index:02d}", code),
+                            (f"ideal_{index:02d}", ideal)):
+            if name != skip:
+                lines.append(f"{name} = {value}")
+    lines += ["max_code_error_lsb = 1", "rms_code_error_lsb = 0.25", "power_mw = 3.5"]
+    run = folder / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_table_lists_every_level(tmp_path):
+    rows = adc_levels.table(write_log(tmp_path)).splitlines()
+    assert len(rows) == 1 + levels.LEVELS + 3
+    assert rows[1].split() == ["-499.512", "0", "0", "+0"]
+    assert rows[6].split()[-1] == "+1"
+    assert rows[-1] == "power_mw = 3.5"
+
+
+def test_table_refuses_a_log_without_a_level(tmp_path):
+    with pytest.raises(adc_levels.RecordError, match="code_09"):
+        adc_levels.table(write_log(tmp_path, skip="code_09"))
+    with pytest.raises(adc_levels.RecordError, match="not one"):
+        adc_levels.table(tmp_path / "nothing")

@@ -45,8 +45,52 @@ doc/runs/decision.rst), and the S/H common-mode feedback was rebuilt to hold the
 about 5 mV at the strobe (doc/notes/sh.rst). The same run then gave 13 LSB at tt and 0 LSB of
 overrange error.
 
-Remaining gain shortfall (open). With the kick gone, the codes at tt fall short in proportion to
-the input, by about 2.6 % (13 LSB at the ends, within 1 LSB inside +-100 mV). A residue gain error
-would give errors in proportion to the residue, not to the input, so the shortfall sits in the
-first stage: the held input against the ladder taps that form the first residue. It has not been
-traced yet.
+Gain shortfall. With the kick gone, the codes at tt fell short in proportion to the input: 13 LSB
+at the ends of the range, which is 5.1 % of 255 LSB (an earlier note divided 13 LSB by 499 mV and
+gave 2.6 %). A cut deck of two conversions with the inner nodes saved showed the cause. The S/H
+output steps at every phase edge, the step couples through resamp's coupling capacitors onto the
+amplifier's gates, and the 1u/0.13u gate-hold switches pulled the gates back with about 4.4 ns.
+At release the gates still carried about 4 % of VSH, so every residue was formed from a VSH about
+4 % low. resamp_trim could not see it, since each of its runs started from DC tracking. The hold
+switches are now four times wider with an equalising switch between the gates, and every
+resamp_trim run starts from the S/H's phase-edge step and prints the gate's leftover at release
+(5 ppm to 12 ppm, doc/notes/resamp.rst). The same cut deck of three levels (+498.5 mV, -300.3 mV and
++90.5 mV) with the present S/H and resamp then gave codes 511, 102 and 302 at tt and at fast, the
+ideal codes, and 510, 99 and 299 at slow, where the old tap switches were still in the deck.
+
+Comparator memory. The test-mode tester finds G from the inputs where comparator 7's first and
+second decisions change. On the whole core the second decision tripped 1.2 mV off its threshold and
+the first one about 5 mV off, depending on what the comparator had decided a phase or a conversion
+before. That shift changes sign with the reference polarity, so it does not cancel in G. The
+comparator must forget its previous decision to about 20 uV referred to its input; see
+doc/notes/tester.rst and doc/notes/decision.rst.
+
+Simulation accuracy and cost. A cut deck of the whole core (a warm-up conversion and -300.3 mV
+twice, tt, the cells of the first corner work; build/lead/tmax) was run four ways. The held values
+and residues at the end of each phase, against reltol = 1e-4 with a 100 ps step limit:
+
+===========================================  ==========  =============  ======  ============
+Run                                          first res.  second res.    codes   CPU
+===========================================  ==========  =============  ======  ============
+gear, reltol 1e-4, 100 ps limit (reference)  89.436 mV   216.613 mV     101     820 s
+gear, reltol 1e-3, 100 ps limit              89.445 mV   216.736 mV     101
+gear, reltol 1e-3, 0.5 ns limit              89.323 mV   215.890 mV     101     409 s
+trapezoidal, reltol 1e-3, vntol 10 uV        89.480 mV   217.054 mV     101     301 s
+===========================================  ==========  =============  ======  ============
+
+Every setting gives the same codes, and the residues agree within 0.4 %, which is a few thousandths
+of an LSB at the input after the third decision. adc_levels and adc_overrange therefore run with
+the trapezoidal rule, vntol = 10 uV and abstol = 0.1 nA, a quarter cheaper. The tester needs its
+held values to a few microvolts, so trim_testmode keeps gear, reltol = 1e-3 and the 100 ps limit,
+which stay within 0.06 % of the reference. Device evaluation takes 85 % of the time, about 5.6 us
+for each PSP transistor an iteration, so the cost follows the transistor count.
+
+Reference drop. At tt five of the sixteen levels read one code away from mid-scale (-433, -367 and
+-300 mV one low, +366 and +432 mV one high; build/h_sheet/levels_tt). Cycle by cycle, the bottom
+plates settle to -311.13 mV for level -5, not -312.5 mV. The benches feed VREFP and VREFN through
+5 Ohm each, and the ladder's 2.27 kOhm draws about 0.22 mA, so the ladder spans 0.4978 V and every
+level is 0.44 % short. The residue then carries 0.44 % of the level, up to 0.7 LSB at the ends of
+the range. The model takes its ladder from the same deck with the same 5 Ohm
+(benches/ladder_taps.sp), which brought the model's rms difference from the transistors at tt from
+0.559 LSB to 0.354 LSB on the same run. A user who drives the reference pins from a source of
+several ohms sees the same gain error; the datasheet gives the reference load.

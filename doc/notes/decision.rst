@@ -30,15 +30,37 @@ Note that the kit's mismatch model also draws a fixed 2 nm sigma on L and 4 nm
 on W for every device, whatever its size. It is small for L = 0.5u and up but
 matters for any matched device at minimum length.
 
-Comparator memory of about 0.25 mV
-----------------------------------
+Comparator memory
+-----------------
 
 The bisection in the offset bench ended in a run of equal decisions, next to a
-0.5 mV grid point, in most samples. Strobing a fixed +50 mV or -50 mV before a
-test input showed why: the trip point moves by about 0.25 mV towards repeating
-the last decision. This is small against the redundancy and it is counted in
-the offset figure, which is what a conversion sees. It has not been traced to
-one node yet.
+0.5 mV grid point, in most samples, because the trip point moved towards
+repeating the last decision. The test-mode tester cannot live with that. It
+finds comparator 7's trip points after a previous decision on the other side of
+the threshold, and 1 mV of shift there moves its gain estimate by about 3 %.
+benches/comp_memory.sp gives the comparator a decision 29 mV or 0.8 V away,
+one or two phases earlier, and then bisects the next trip point to 2 uV with
+the S/H output settling through 1.5 ns. We count the memory against 20 uV.
+
+Two things carried the previous decision. The first was the output stage. The
+midpoints OPM and ONM of its PMOS stacks float during the reset, and they kept
+a level set by the last decision. Through the gate capacitance of the stacked
+PMOS that level unbalanced X and Y at the next strobe, by a few hundred
+microvolts at the latch. With a 0.8 V decision two phases back, and the
+preamplifier itself fully recovered, the trip point still moved by 0.18 mV at
+slow. OPM, ONM and the latch tail LTAIL now have reset NMOS on CLKB like P, Q,
+X and Y, and that case dropped to 0.
+
+The second was the preamplifier's output pole of about 2.2 ns (68 kOhm on
+an estimated 32 fF). The preamplifier lags the S/H output, which is itself still
+settling, so 14 ns after a 29 mV step part of the old input is left. With the
+output stage fixed this gave 73 uV at tt and 124 uV at slow. Most of the 32 fF
+were the 16u cascode drains, the load resistors' own parasitic and the latch
+input gates. The cascodes are now 6u wide, the loads 41 kOhm and the tail
+20 uA in place of 12 uA, which keeps the output common mode and the gain and
+brings the pole near 1 ns. The memory is now a few microvolts at every corner
+(see the runs record). The tail current costs power, and the small capacitance
+costs noise (see below).
 
 Offset bench strobe
 -------------------
@@ -247,15 +269,114 @@ the input pairs' own share. Diodes of 2u/2u and cross-coupled devices of
 Slow recovery with cross-coupled loads
 --------------------------------------
 
-The cross-coupled pair beside the diodes raises the preamplifier gain to about
-4.5, but after a large step the idle output sits near ground, held there by
-the cross-coupled device, and is recharged only by the difference of two small
-currents. After a step from +800 mV to 5 mV past comparator 13's threshold,
-or from -450 mV to 5 mV past it, the next decision was still wrong. Without
-the cross-coupled pair the idle side rests on its diode and the decision was
-right at 3 mV past the threshold, but the lower gain let the latch offset
-through, and the sigma rose to 9.3 mV at tt and 12.0 mV at fast. The
-cross-coupled pair is kept for now. This is open. A weaker cross-coupled pair
-with a larger bleed, or an equalizing switch across the preamplifier outputs
-early in the phase, should be tried, and the size of the error after a full
-scale step has still to be measured.
+The cross-coupled pair beside the diodes raised the preamplifier gain to about
+4.5, but after a large step the idle output sat near ground, held there by the
+cross-coupled device, and was recharged only by the difference of two small
+currents. After a step from +800 mV to 5 mV past comparator 13's threshold, or
+from -450 mV to 5 mV past it, the next decision was still wrong. Plain diode
+loads recovered but let the latch offset through (9.3 mV at tt).
+
+The loads are now rppd resistors to ground. A resistor recovers linearly from
+any step, and its drop (0.15 V to 0.5 V) sets the gain at the load drop over
+n Ut, which is higher than the diodes gave. Cascodes between the pairs and the
+loads keep the latch kick off the input and reference gates. The latch input
+pair went from 2u to 4u so that P, Q, X and Y charge within about 0.4 ns at
+slow. With that and the faster preamplifier (see the comparator memory above)
+comparator 13 decides within 1.42 ns to 1.48 ns at slow, where it took 2.1 ns.
+We have not split the gain between the two changes.
+
+Power over 50 uW at fast
+------------------------
+
+With the 20 uA tail and a 4 uA reference branch (1:5) the comparator took
+49.7 uW to 51.5 uW at fast over the 30 offset samples (build/h_dec2/off_fast),
+because the resistor-set bias grows with the lower best-case resistance and the
+higher supply. The reference branch now runs at a tenth of the tail, with
+twice the resistor and half the diode width, so the tail current and every
+signal node stay as they were and only the reference current is halved.
+
+Comparator 7 side-by-side runs were comparator 13
+-------------------------------------------------
+
+signoff puts a parameter given with ``--at`` ahead of the deck, and ngspice keeps
+the last definition of a parameter, so ``--at comp_index=7`` was overridden by
+the deck's own ``.param comp_index = 13``. Every run that was meant to be
+comparator 7 in comp_offset was comparator 13 again. A parameter that a run
+must be able to set can't have a default in the deck, so comparator 7 needs its
+own deck or its own bench entry. It has not been rerun.
+
+Plates that seemed never to settle
+----------------------------------
+
+The first measuring code of the timing deck took each plate's error against
+the ideal level of its ladder node. The deck feeds the ladder through 5 ohm, so
+with about 0.2 mA in the ladder every node sits up to 1 mV from its ideal
+level, and the plates of the outer levels never came within 3 % of their
+first error. The error is now taken against the node's own level at the end
+of the phase.
+
+Levels one off in the timing deck
+---------------------------------
+
+At slow the timing deck stopped on its second phase, because the level was one
+below the ideal one and the code looked for the ideal tap. In that phase the
+input sat 6.25 mV above comparator 0's threshold. The S/H output's common mode
+dips by 13 mV right at the strobe, as resamp's plate switch gates fall, and an
+outer comparator, which decides on one device a pair, sees about twice that.
+Seven of seventeen decisions were one level off, always away from mid-scale.
+That is within the redundancy, so the measuring code now counts such levels
+(level_errors), fails a level two away or a SEL that is not one-hot, and times
+the tap that was chosen. The dip itself should be taken out where it is made:
+resamp's plates must be free well before the strobe at slow, which needs SMP
+to fall earlier than the present 0.76 ns ahead of the strobe or the plate
+release in resamp to be quicker.
+
+Tap timing at slow
+------------------
+
+With the bootstrapped NMOS switches on levels 1 to 13 and the ladder at
+2.47 kOhm, the timing deck at slow gives a plate time constant of 0.63 ns to
+0.90 ns on those levels, 1.35 ns on level 0 and 0.38 ns on level 14, 0.65 ns
+from the last comparator to the switch gate and taps closed 17.50 ns after the
+phase edge. The plate itself follows its node within a few tenths of a
+millivolt once the switch is on. The slow part is the ladder node, which the
+comparators kick at the strobe and the plate and the bootstrap pull when the
+tap closes. It is still 4 mV off 1.5 ns after the tap closes. This is the
+first recorded attempt at these items; they stay open.
+
+Noise against memory
+--------------------
+
+The preamplifier noise that the latch samples is the whole-band noise at PA
+and QA, about the kT/C of those nodes, divided by the preamplifier gain. A .noise
+run on comparator 13 at tt gives 386 uV rms at the input for the present
+comparator, 260 uV for the 68 kOhm version and 231 uV for the committed one
+with cross-coupled loads, all against 0.1 mV. Taking out the memory needed a
+small capacitance on PA and QA, which raises this noise, and adding capacitance
+brings the memory back. More gain at the same capacitance would help both, but
+the loads' drop is already near the headroom of the cascodes at slow. This is
+open.
+
+The noise analysis in comp_kick does not run. Its operating point after the
+transient fails with too many iterations, so that deck ends in an ngspice error.
+
+Comparator 13 off by 1.75 mV in the kick deck
+---------------------------------------------
+
+With the fourteen comparators on one ladder and one S/H source, nominal
+comparator 13 trips 1.75 mV below its threshold at tt with the present
+comparator, against 0.02 mV with the earlier one. The faster preamplifier
+follows whatever the others' kick and resamp's plate release put on VSH and
+the ladder near the strobe more closely. This has not been traced further.
+
+Bubble run fails from power-up
+------------------------------
+
+At tt the bubble run's first run, which starts from the operating point, came
+up with SEL(1) and SEL(11) set. SEL(11) stayed set for six words, levels 6 to 9
+never showed on SEL and later words read one level off. The other fourteen runs
+had a single failure, a tap gate of level 1 moving by a quarter of the supply
+while a word resolved. The cause is open. A reset of the SEL latches and of the
+decoder's EB nodes while comparator 7 is in reset, or a defined start-up level,
+is the first thing to try.
+

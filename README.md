@@ -7,9 +7,10 @@ flip-around sample-and-hold holds the input or a residue, fourteen dynamic compa
 free capacitor pair of the S/H. The residue is formed in the charge domain on one coupling
 capacitor a side, and a 5-bit switched-degeneration trim sets the residue gain in 0.3 % steps.
 
-This is a first cut of the whole converter in hand-written SPICE with its sequencer in
-SystemVerilog. It converts at the typical corner. Corners, mismatch, layout, the model and the
-logic flow are still open, and every open item is listed in `signoff/pending`.
+The whole converter is hand-written SPICE with its sequencer in SystemVerilog, and converts the
+sixteen test levels within 2 LSB at tt, slow and fast. resamp is drawn in KLayout and every bench
+simulates its extracted netlist. The other blocks are not drawn yet. Every open item is listed in
+`signoff/pending`, and `doc/datasheet.md` gives the IP as a user sees it.
 
 ## Block diagram
 
@@ -36,36 +37,49 @@ logic flow are still open, and every open item is listed in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads and cap_cmim bottom plates, no
-layout extracted yet), from one `.ci/run` on a clean clone (`signoff run signoff/tafcyc.toml`,
-report in `build/signoff/tafcyc/report.json`). That run took 14 min 41 s of wall time on 8 cores and ended in SIGNOFF OPEN.
-No figure comes from the model or an extracted layout yet.
+The figures below come from the schematic of every block except resamp, whose extracted netlist
+(capacitance only) every bench simulates. Each names its run: `CI` is the `.ci/run` on a clean
+clone that is described under the table, and the other runs are `signoff sim` folders under build/
+named in doc/. The model rows come from the model with its parameters from block benches at the
+corner.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| sh_settling (mV) | at most 1 | 0.21 | 0.14 | 0.09 | met |
-| sh_loop_stability (deg) | at least 60 | 71.4 | 63.2 | 62.0 | met |
-| sh_cm_stability (deg) | at least 45 | 52.2 | 56.2 | 48.7 | met |
-| residue_gain at the chosen code | 7.968 to 8.032 | 7.989 (code 14) | 7.141 (code 31) | 8.002 (code 7) | open |
-| resamp_cm_stability (deg) | at least 45 | 64.3 | 71.1 | 60.6 | met |
-| comparator_offset, 30 samples (mV) | at most 6 | 5.36 | | | met (judged at tt) |
-| bias_startup (us) | at most 5 | 0.91 | 0.92 | 0.91 | met |
-| convert_typical (LSB) | at most 2 | 13 | | | open |
-| convert_corners (LSB) | at most 2 | 13 | 36 | 6 | open |
-| power (mW) | at most 8 | 3.24 | | | met |
-| overrange, project row (LSB) | 0 | 0 | | | met |
-| convert_12m5, stretch (LSB) | at most 2 | 27 | | | printed |
-| trim_testmode, sndr, model_agreement, logic rows | | | | | not built yet |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| sh_settling (mV) | at most 1 | 0.086 | 0.074 | 0.038 | CI | met |
+| sh_loop_stability (deg) | at least 60 | 69.3 | 71.9 | 64.1 | CI | met |
+| sh_cm_stability (deg) | at least 45 | 51.6 | 55.3 | 49.9 | CI | met |
+| residue_gain at the chosen code | 7.968 to 8.032 | 8.009 (code 10) | 7.996 (code 26) | 7.995 (code 2) | CI, extracted | met |
+| resamp_cm_stability (deg) | at least 45 | 84.0 | 88.3 | 77.0 | CI, extracted | met |
+| comparator_offset, 30 samples (mV) | at most 6 | 3.31 | 3.01 | 4.50 | CI | met |
+| bias_startup (us) | at most 5 | 0.91 | 0.92 | 0.91 | CI | met |
+| convert_typical (LSB) | at most 2 | 2 | | | CI | met |
+| convert_corners (LSB) | at most 2 | 2 | 2 | 2 | CI | met |
+| power (mW) | at most 8 | 4.94 | | | CI | met |
+| trim_testmode (steps) | at most 1 | none | none | none | CI | open |
+| sndr (dB), model | at least 50 | | 52.77 | | CI, model | met |
+| model_agreement (LSB rms) | at most 0.5 | 0.75 | 0.90 | 1.03 | CI, model and transistors | open |
+| logic_bench, logic_bench_coverage, logic_reset | 0, 1000, 0 | 0, 1500, 0 | | | CI, Icarus | met |
+| logic_setup_slack, logic_hold_slack (ns) | at least 0 | 5.45, 0.079 | | | CI, routed sequencer | met |
+| logic_route (violations) | 0 | 0 | | | CI, routed sequencer | met |
+| overrange, project row (LSB) | 0 | 0 | | | CI | met |
+| sndr_stretch (dB), model | at least 53 | | 52.77 | | CI, model | printed |
+| convert_12m5, stretch (LSB) | at most 2 | 2 | | | CI | printed |
 
-The planted fault `small_miller_cap` (Miller capacitors at a tenth of their size) is caught by
-sh_loop_stability at every corner (-26.9 deg at slow). Runs outside CI are recorded in `doc/runs/`
-(clock generator corners, comparator offset and kick, tapsel words and timing).
+resamp as drawn passes DRC (the kit's KLayout deck) and LVS (156 devices, 17 ports), and carries
+1.8 pF of extracted wiring capacitance; signoff/resamp.toml judges residue_gain on the extracted
+core alone. Four planted faults are caught: Miller capacitors at a tenth of their size by
+sh_loop_stability, resamp's load resistors drawn short by sndr, an input-quad finger on the wrong
+drain by LVS, and the sequencer's second decision weighted by 4 by logic_bench.
 
-The converter converts: within +-100 mV every code is within 1 LSB of ideal at tt. Codes fall
-short in proportion to the input, by about 2.6 % at tt, so the ends of the range miss by 13 LSB.
-The cause of that shortfall is not found yet. At slow the residue amplifier's untrimmed gain is
-15 % low, which the trim cannot reach. Every open item and its reason is in `signoff/pending`,
-which `make check` prints.
+CI_PLACEHOLDER
+
+The converter's codes spread slightly away from mid-scale (the benches feed the ladder through 5
+Ohm a pin, so its span is 0.44 % short) and sit about one code high (an offset that the model does
+not yet have), which costs the model_agreement row. The tester of the test-mode trim stops at its
+budget of ten conversions, so trim_testmode has no figure; its recorded run is in
+doc/notes/tester.rst. Runs outside CI are recorded in doc/runs/, the crossings beyond the three
+corners among them (doc/runs/crossings.rst).
+
 
 ## Getting started
 
@@ -93,6 +107,8 @@ Python packages of `requirements.txt` first.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `tafcyc.spice` |
 | rtl/ | the sequencer and the flat-bus wrapper that d_cosim drives |
+| layout/ | the KLayout script that draws resamp |
+| flow/ | the OpenROAD flow settings and constraints of the sequencer |
 | benches/ | ngspice decks, one a bench |
 | tafcyc/ | measurement code: command benches and post scripts |
 | tests/ | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
