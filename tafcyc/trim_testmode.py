@@ -27,9 +27,10 @@ RESOLUTION = {1: 15e-6, 2: 3e-6}
 PRIOR_WIDTH = {1: 60e-6, 2: 60e-6}
 FIRST_WIDTH = 0.5e-3
 # Conversions allowed for one crossing and for the whole search, reference included. The search
-# gets 20 CPU-minutes a corner, and a conversion of the core takes about 110 s of CPU.
-MAX_TRIES = 10
-MAX_CONVERSIONS = 10
+# gets 20 CPU-minutes a corner, and a conversion of the core with resamp extracted takes about
+# 150 s of CPU.
+MAX_TRIES = 8
+MAX_CONVERSIONS = 8
 # Normal conversions for the reference: vin = 90.5 mV gives d1 = 1 with r1 = +28 mV, then
 # 8 r1 = 224 mV gives d2 = 4 with r2 = -26 mV, two residues of opposite sign at one code.
 REFERENCE_INPUT = 0.0905

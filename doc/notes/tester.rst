@@ -77,14 +77,23 @@ decision still came out high at every held value from 30.4 mV down to 28.7 mV, a
 mV and below, so the two decisions of one comparator still trip about 3.5 mV apart. The run was
 stopped after seventeen conversions. A conversion cost about 110 s of CPU.
 
+Third run, with the comparator that forgets and resamp extracted (the CI run of this revision,
+``build/signoff/tafcyc/spec/trim_testmode/CORNER``, with a budget of ten conversions). At every
+corner the tester spent all ten conversions on its first crossing, the second decision at code 16
+with the reference as is, and stopped without a bracket of 6 uV. The held values show why the seed
+was poor: in test mode the second held value is about 7.97 times the first plus 6 mV, so the
+crossing lies near 3.2 mV at the input rather than at 31.25 mV / 8, and the bracket had to be
+widened five times before the first decision below it. The conversions cost 25.7 and 26.1
+CPU-minutes at tt and slow, about 150 s each.
+
 Cost
 ----
 
-A conversion of the whole core takes about 110 s of CPU at tt, so the 20 CPU-minutes a corner that
-the tester may take buy about ten conversions after the warm-up. The tester stops after ten
-(``MAX_CONVERSIONS``), prints how many it ran and its CPU time, and gives the row no figure. Even
-with a comparator that forgets, the search needs about 23 conversions: about four for each
-first-decision crossing, two for each second-decision crossing at three codes, and three normal
-conversions for the reference. That is about twice the budget, so the tester also waits on a
-cheaper core (fewer devices in tapsel, clkgen and the comparators, which hold most of the 2000
-transistors).
+A conversion of the whole core takes about 150 s of CPU with resamp extracted, so the 20
+CPU-minutes a corner that the tester may take buy about eight conversions. The tester stops after
+eight (``MAX_CONVERSIONS`` and ``MAX_TRIES``), prints how many it ran and its CPU time, and gives
+the row no figure. Even with the bracket seeded well, the search needs about 23 conversions: about
+four for each first-decision crossing, two for each second-decision crossing at three codes, and
+three normal conversions for the reference. That is about three times the budget, so the tester
+also waits on a cheaper core (fewer devices in tapsel, clkgen and the comparators, which hold most
+of the 2000 transistors) and on a seed that takes the amplifier's offset from the first conversion.

@@ -50,8 +50,8 @@ corner.
 | sh_cm_stability (deg) | at least 45 | 51.6 | 55.3 | 49.9 | CI | met |
 | residue_gain at the chosen code | 7.968 to 8.032 | 8.009 (code 10) | 7.996 (code 26) | 7.995 (code 2) | CI, extracted | met |
 | resamp_cm_stability (deg) | at least 45 | 84.0 | 88.3 | 77.0 | CI, extracted | met |
-| comparator_offset, 30 samples (mV) | at most 6 | 3.31 | 3.01 | 4.50 | CI | met |
-| bias_startup (us) | at most 5 | 0.91 | 0.92 | 0.91 | CI | met |
+| comparator_offset, 30 samples (mV) | at most 6 | 3.31 | 3.01 | 4.50 | CI at tt; slow and fast from build/h_dec2/off2_CORNER | met (judged at tt) |
+| bias_startup (us) | at most 5 | 0.912 | 0.915 | 0.908 | CI | met |
 | convert_typical (LSB) | at most 2 | 2 | | | CI | met |
 | convert_corners (LSB) | at most 2 | 2 | 2 | 2 | CI | met |
 | power (mW) | at most 8 | 4.94 | | | CI | met |
@@ -59,11 +59,11 @@ corner.
 | sndr (dB), model | at least 50 | | 52.77 | | CI, model | met |
 | model_agreement (LSB rms) | at most 0.5 | 0.75 | 0.90 | 1.03 | CI, model and transistors | open |
 | logic_bench, logic_bench_coverage, logic_reset | 0, 1000, 0 | 0, 1500, 0 | | | CI, Icarus | met |
-| logic_setup_slack, logic_hold_slack (ns) | at least 0 | 5.45, 0.079 | | | CI, routed sequencer | met |
+| logic_setup_slack, logic_hold_slack (ns) | at least 0 | 5.40, 0.062 | | | CI, routed sequencer | met |
 | logic_route (violations) | 0 | 0 | | | CI, routed sequencer | met |
 | overrange, project row (LSB) | 0 | 0 | | | CI | met |
 | sndr_stretch (dB), model | at least 53 | | 52.77 | | CI, model | printed |
-| convert_12m5, stretch (LSB) | at most 2 | 2 | | | CI | printed |
+| convert_12m5, stretch (LSB) | at most 2 | 1 | | | CI | printed |
 
 resamp as drawn passes DRC (the kit's KLayout deck) and LVS (156 devices, 17 ports), and carries
 1.8 pF of extracted wiring capacitance; signoff/resamp.toml judges residue_gain on the extracted
@@ -71,20 +71,22 @@ core alone. Four planted faults are caught: Miller capacitors at a tenth of thei
 sh_loop_stability, resamp's load resistors drawn short by sndr, an input-quad finger on the wrong
 drain by LVS, and the sequencer's second decision weighted by 4 by logic_bench.
 
-CI_PLACEHOLDER
+The CI run is `.ci/run` on a clean clone of this revision, before the tester's budget went from ten
+conversions to eight. It ended in SIGNOFF PASS for signoff/resamp.toml and SIGNOFF OPEN for
+signoff/tafcyc.toml, with trim_testmode and model_agreement open, and took 50 min of wall time and
+258 CPU-minutes on 8 cores while other runs shared the machine for its first 35 min. That is over
+the 200 CPU-minutes and the 40 min that CI should keep to (listed in signoff/pending).
 
 The converter's codes spread slightly away from mid-scale (the benches feed the ladder through 5
 Ohm a pin, so its span is 0.44 % short) and sit about one code high (an offset that the model does
 not yet have), which costs the model_agreement row. The tester of the test-mode trim stops at its
-budget of ten conversions, so trim_testmode has no figure; its recorded run is in
-doc/notes/tester.rst. Runs outside CI are recorded in doc/runs/, the crossings beyond the three
+budget of conversions before it has a code, so trim_testmode has no figure (doc/notes/tester.rst). Runs outside CI are recorded in doc/runs/, the crossings beyond the three
 corners among them (doc/runs/crossings.rst).
-
 
 ## Getting started
 
-The project needs ngspice (45) with its XSPICE d_cosim, Icarus Verilog, Python 3.11 with pip, the
-IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's
+The project needs ngspice (45) with its XSPICE d_cosim, Icarus Verilog, KLayout, Python 3.11 with
+pip, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's
 sign-off tool: it judges every row of the specification from the project's own benches. Only a
 run whose last line is `SIGNOFF PASS` is signed off. While rows stay open the last line reads
 `SIGNOFF OPEN`.

@@ -61,7 +61,7 @@ the core is not drawn yet.
 |---|---|
 | VDDA, VDDD | 1.08 V to 1.32 V, 1.2 V nominal |
 | Temperature | -10 C to 70 C |
-| VREFP, VREFN | 0.85 V and 0.35 V, load 2.8 kOhm to 3.3 kOhm between them (ladder) |
+| VREFP, VREFN | 0.85 V and 0.35 V, load 2.10 kOhm (fast) to 2.47 kOhm (slow) between them (ladder) |
 | Input | vin = VINP - VINN from -0.5 V to +0.5 V, each pin 0.35 V to 0.85 V, 0.5 pF a pin sampled |
 | Clock | 40 MHz, 25 ns a phase, 10 MS/s |
 | Latency | D and DV appear three clocks after the S/H lets go of the input |
@@ -99,71 +99,48 @@ which is also floor(51.2 + 0.25) + 256.
 
 ## Results
 
-The table has one row for each row of the specification. A figure names the run that made it, and
-"not measured" means that no run gives it yet. Runs outside the three corners (the passive crossings
-and hot or cold ends at other supplies) are in the design notes and not in this table.
-
-A dash marks a corner at which the row is not judged. The logic rows have no process corner and
-their figure stands in the tt column.
+The table has one row for each row of the specification. "CI" is one `.ci/run` on a clean clone of
+this revision (`signoff run` on signoff/tafcyc.toml and signoff/resamp.toml, report in
+build/signoff/NAME/report.json). Every block is simulated from its schematic except resamp, whose
+netlist is extracted from its layout (capacitance only). A dash marks a corner at which the row is
+not judged; the logic rows have no process corner and stand in the tt column.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| sh_settling (mV) | at most 1 | 0.086 | 0.074 | 0.038 | schematic, sh_step, build/h_sh/final_sh_step_CORNER | met |
-| sh_loop_stability (deg) | at least 60 | 69.3 | 71.9 | 64.1 | schematic, sh_loop, build/h_sh/final_sh_loop_CORNER | met |
-| sh_cm_stability (deg) | at least 45 | 51.6 | 55.3 | 49.9 | schematic, sh_cm_loop, build/h_sh/final_sh_cm_loop_CORNER | met |
-| residue_gain, extracted resamp | 7.968 to 8.032 | 8.009 (code 10) | 7.996 (code 26) | 7.995 (code 2) | extracted, resamp_trim in signoff/resamp.toml, build/h_layout/v1_CORNER | met |
-| residue_gain, schematic | 7.968 to 8.032 | 8.004 (code 24) | 7.835 (code 31) | 8.001 (code 15) | schematic, resamp_trim, build/h_sheet/trim_CORNER | missed at slow |
-| resamp_cm_stability (deg) | at least 45 | 85.2 | 89.8 | 77.4 | schematic with wire estimates, resamp_cm_loop, build/h_resamp/cml_CORNER | met |
-| comparator_offset, sigma of 30 samples (mV) | at most 6 | 3.24 | - | - | schematic, comp_offset, build/h_dec2/off_tt | met |
-| bias_startup (us) | at most 5 | 0.91 | 0.92 | 0.91 | schematic, the last CI run in the README | met |
-| convert_typical (LSB) | at most 2 | 1 | - | - | schematic, adc_levels, build/h_sheet/levels_tt | met |
-| convert_corners (LSB) | at most 2 | 1 | not measured | not measured | schematic, adc_levels, build/h_sheet/levels_tt | open |
-| power (mW) | at most 8 | 4.85 | - | - | schematic, adc_levels, build/h_sheet/levels_tt | met |
-| trim_testmode (steps) | at most 1 | not measured | not measured | not measured | trim_testmode, see Trim in test | open |
-| sndr (dB) | at least 50 | - | 52.07 | - | model with slow-corner parameters from the schematic, model_sndr, build/h_sheet/sndr_slow | met |
-| model_agreement (LSB rms) | at most 0.5 | 0.559 | not measured | not measured | model against the schematic, adc_levels, build/h_sheet/levels_tt | missed at tt |
-| logic_bench (failures) | 0 | 0 | - | - | Icarus, logic_sim, build/logic | met |
-| logic_bench_coverage (conversions) | at least 1000 | 1500 | - | - | Icarus, logic_sim, build/logic | met |
-| logic_reset (unknown outputs) | 0 | 0 | - | - | Icarus, logic_sim, build/logic | met |
-| logic_setup_slack (ns) | at least 0 | 5.45 | - | - | routed sequencer, logic_flow, build/lflow | met |
-| logic_hold_slack (ns) | at least 0 | 0.079 | - | - | routed sequencer, logic_flow, build/lflow | met |
-| logic_route (violations) | 0 | 0 | - | - | routed sequencer, logic_flow, build/lflow | met |
-| sndr_stretch (dB) | at least 53 | - | 52.07 | - | as sndr | missed, printed only |
-| convert_12m5, stretch (LSB) | at most 2 | not measured | - | - | adc_levels at fclk = 50 MHz | printed only |
-| overrange, project row (LSB) | 0 | 0 | - | - | schematic, adc_overrange, build/ovr_tt | rerun needed |
+| sh_settling (mV) | at most 1 | 0.086 | 0.074 | 0.038 | CI, sh_step | met |
+| sh_loop_stability (deg) | at least 60 | 69.3 | 71.9 | 64.1 | CI, sh_loop | met |
+| sh_cm_stability (deg) | at least 45 | 51.6 | 55.3 | 49.9 | CI, sh_cm_loop | met |
+| residue_gain (chosen code) | 7.968 to 8.032 | 8.009 (10) | 7.996 (26) | 7.995 (2) | CI, resamp_trim, extracted resamp | met |
+| resamp_cm_stability (deg) | at least 45 | 84.0 | 88.3 | 77.0 | CI, resamp_cm_loop, extracted resamp | met |
+| comparator_offset, sigma of 30 samples (mV) | at most 6 | 3.31 | 3.01 | 4.50 | CI at tt; slow and fast from comp_offset in build/h_dec2/off2_CORNER | met |
+| bias_startup (us) | at most 5 | 0.912 | 0.915 | 0.908 | CI, bias_startup | met |
+| convert_typical (LSB) | at most 2 | 2 | - | - | CI, adc_levels | met |
+| convert_corners (LSB) | at most 2 | 2 | 2 | 2 | CI, adc_levels | met |
+| power (mW) | at most 8 | 4.94 | - | - | CI, adc_levels | met |
+| trim_testmode (steps) | at most 1 | no code | no code | no code | CI, trim_testmode | open |
+| sndr (dB) | at least 50 | - | 52.77 | - | CI, model_sndr, model with slow-corner parameters | met |
+| model_agreement (LSB rms) | at most 0.5 | 0.75 | 0.90 | 1.03 | CI, adc_levels, model against transistors | open |
+| logic_bench (failures) | 0 | 0 | - | - | CI, logic_sim, Icarus | met |
+| logic_bench_coverage (conversions) | at least 1000 | 1500 | - | - | CI, logic_sim | met |
+| logic_reset (unknown outputs) | 0 | 0 | - | - | CI, logic_sim | met |
+| logic_setup_slack (ns) | at least 0 | 5.40 | - | - | CI, logic_flow, routed sequencer | met |
+| logic_hold_slack (ns) | at least 0 | 0.062 | - | - | CI, logic_flow | met |
+| logic_route (violations) | 0 | 0 | - | - | CI, logic_flow | met |
+| sndr_stretch (dB) | at least 53 | - | 52.77 | - | as sndr | missed, printed only |
+| convert_12m5, stretch (LSB) | at most 2 | 1 | - | - | CI, adc_levels at 50 MHz | met, printed only |
+| overrange, project row (LSB) | 0 | 0 | - | - | CI, adc_overrange | met |
 
-The runs in build/h_sheet, build/h_sh, build/h_resamp and build/h_dec2 were made by `signoff sim
-signoff/tafcyc.toml BENCH --corner CORNER --out FOLDER -j 1`, with BENCH and FOLDER as in the table,
-and build/logic, build/lflow and build/ovr_tt are `signoff sim` folders of the same configuration.
-The adc_levels run also had `--at fclk=40e6`, which keeps it to 10 MS/s. Its log therefore judges
-convert_12m5 at 10 MS/s too, and that figure is not a 12.5 MS/s result. The extracted residue gain
-comes from `signoff sim signoff/resamp.toml resamp_trim --corner CORNER --out
-build/h_layout/v1_CORNER -j 1`, on resamp as extracted from its layout (capacitance only). The row
-is judged on the extracted core. On the schematic, where resamp has neither its extracted nor any
-estimated wiring, the gain at slow stops at 7.835 even at code 31, 2.1 % low.
+Power at slow and fast, which the specification does not bound, was 3.33 mW and 7.15 mW in the
+adc_levels runs in build/lead/lv_CORNER. The crossings beyond the three corners are in
+doc/runs/crossings.rst; residue_gain misses at both passive crossings (7.381 at ss with bcs
+passives, 8.258 at ff with wcs passives), and STB lands 0.02 ns late at ss, 1.08 V, 70 C.
 
-Note that the figures were taken while the blocks were still changing, and each run folder keeps the
-netlist that it simulated (cells.spice beside its log). resamp's bootstrap devices and loads changed
-between the adc_levels run and the residue gain runs in build/h_sheet, so the converter at tt ran
-with the resamp before that change. The S/H rows come from the S/H's own final runs
-(doc/notes/sh.rst). resamp_cm_stability was run while resamp still held its estimated wire and
-bottom-plate capacitors, which have since been taken out for the extraction. The overrange row
-(build/ovr_tt) predates the present S/H, resamp and comparator. The bias_startup figures come from
-the last CI run, and neither the bias cell nor its bench has changed since. The comparator offset is
-that of the present comparator (doc/runs/decision.rst), which also gives 2.98 mV at slow, where the
-row is not judged. Fast has not been run with this comparator.
-
-At tt the sixteen levels convert within 1 LSB, and the converter draws 4.85 mW from both supplies
-and the reference. Five levels are 1 LSB out: -433 mV, -367 mV and -300 mV read one code low, and
-+366 mV and +432 mV one code high, so the codes spread slightly away from mid-scale. The model, with
-its parameters from block benches at the same corner, gives the ideal code at every level, which
-puts the model_agreement figure at 0.559 LSB rms against the 0.5 LSB limit.
-
-At slow the model takes the residue gain of its own resamp runs at the best code, which is code 31
-with a gain of 7.835, because the schematic of resamp can't reach 8 at slow. The extracted core,
-whose load resistors were set for the extracted gain, reaches 7.996 at code 26 there. That error of
--2.1 % shows as a third harmonic at -61.5 dBFS in the spectrum below. The model gives 52.8 dB
-without noise and 52.07 dB with the noise estimate, so sndr is met and the 53 dB stretch is missed.
+The sixteen levels convert within 2 LSB at every corner. The codes spread slightly away from
+mid-scale, because the benches feed the reference through 5 Ohm a pin and the 2.28 kOhm ladder then
+spans 0.44 % less than VREFP - VREFN, and they sit about one code high. The model has the first
+effect (its ladder deck has the same source resistance) but not the second, which is what keeps
+model_agreement open. In test mode the second held value carries about +6 mV at zero input, so part
+of that offset is the residue amplifier's own.
 
 ## Plots
 
@@ -173,18 +150,20 @@ from a missing or garbled log.
 
 ![Code error of the sixteen levels](levels_error.png)
 
-Code error of the sixteen levels at tt (build/h_sheet/levels_tt), with the transistors as dots, the
-model as crosses and the 2 LSB limit dashed. Slow and fast are added once their runs exist.
+Code error of the sixteen levels at tt, slow and fast and at 12.5 MS/s at tt, from the CI run
+(build/signoff/tafcyc), with the transistors as dots, the model as crosses and the 2 LSB limit
+dashed.
 
 ![Residue gain against trim code](trim_gain.png)
 
-Residue gain at each of the 32 trim codes on the schematic (build/h_sheet/trim_CORNER). The chosen
-code at each corner is circled, and the band is the 7.968 to 8.032 of the residue_gain row.
+Residue gain at each of the 32 trim codes on the extracted resamp, from the CI run. The chosen code
+at each corner is circled, and the band is the 7.968 to 8.032 of the residue_gain row. The caption
+line's "configured" is signoff's word for the netlists as configured, resamp extracted.
 
 ![Model output spectrum at slow](model_spectrum.png)
 
 Output spectrum of the model with slow-corner parameters, for a sine at -1 dBFS and 0.9985 MHz over
-4096 coherent samples (build/h_sheet/sndr_slow). The script reads the codes that model_sndr saves
+4096 coherent samples, from the CI run. The script reads the codes that model_sndr saves
 beside its log (sine_codes.txt) and stops unless they give the printed SNDR to within 0.1 dB. The
 noise in the model is an estimate from .noise and kT/C, since ngspice's devices are silent in a
 transient.
@@ -240,20 +219,16 @@ The search arithmetic is tafcyc/trim_tester.py, with tests at 0.2 % and 0.4 % st
 the second-decision crossing but could not bracket the first one, because comparator 7 then
 remembered its previous decision by about 1 mV (doc/notes/tester.rst). The comparator has since been
 reworked, and its memory now moves its trip point by at most 5 uV from the steady one at every
-corner, against the 20 uV that the tester needs (doc/runs/decision.rst). The tester has not yet
-given a figure on the present cells, so the trim_testmode row is not measured.
+corner, against the 20 uV that the tester needs (doc/runs/decision.rst). In the CI run of this
+revision the tester spent its whole budget of conversions on the first crossing, because the
+residue amplifier's output offset of about 6 mV put that crossing near 3.2 mV at the input, away
+from its seed, so the trim_testmode row has no figure (doc/notes/tester.rst).
 
 ## Open items
 
-The rows still open, and the reasons, are listed in signoff/pending, which `make check` prints. For
-this sheet the following runs are still missing:
-
-- adc_levels at slow and fast with the present cells, for convert_corners and model_agreement, and
-  adc_levels at tt with `--at fclk=50e6` for convert_12m5.
-- trim_testmode at every corner on the present cells.
-- resamp_cm_loop and adc_overrange on the present cells.
-- comparator_offset at fast with the present comparator (not judged there, but recorded).
-
-Some block budgets of the plan are still missed, and the design notes of each block give them with
-their attempts. Among them are the S/H hold noise and its held value at fast, and resamp's output
-time constant at slow, trim step size and stack headroom at 1.08 V.
+The rows still open, and the reasons, are listed in signoff/pending, which `make check` prints.
+trim_testmode has no figure, because the tester stops at its budget of conversions before it has a
+code, and model_agreement misses at every corner. Some block budgets of the plan are still missed,
+and the design notes of each block give them with their attempts: the S/H hold noise and its held
+value at fast, resamp's output time constant at slow, trim step size, untrimmed gain at fast and
+stack headroom at 1.08 V, and the tap settling and decoder delay of the decision path.
