@@ -2,7 +2,9 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/tafcyc.toml
-JOBS ?= 8
+# signoff counts one job a run, while adc_levels runs two ngspice at once; 16 jobs start every
+# long run at once and keep the cores busy to the end.
+JOBS ?= 16
 
 .PHONY: all levels test check comp-offset-slow comp-memory comp-kick tapsel-bubbles clkgen-corners crossings plots clean
 

@@ -170,6 +170,11 @@ changes 0.893 V (build/h_layout/dbg/jb4gl_slow), and BGP now rises within 0.3 ns
 
 resamp_trim takes 10 to 14 CPU-minutes a corner on the extracted core against about 3 on the
 schematic, because the extraction gives 451 transistors, one a finger, and 1044 wiring capacitors.
+signoff/resamp.toml therefore runs the bench with ``--gain-only``, which finds the code of least
+gain error from codes 0, 16 and 31, a parabola through them and a walk to the best code (about
+seven transients), and prints only the gain. It took 1.5 CPU-minutes at tt and gave the same 8.009
+at code 10 as the full run (build/lead/rg_tt). The full figures come from the same bench in
+signoff/tafcyc.toml.
 
 Problems met
 ------------
