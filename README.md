@@ -101,7 +101,9 @@ Pass the tests (pytest on the measurement code, then `signoff run` on every conf
     make check
 
 `.ci/run` installs what the project uses and runs `make check`. Both make targets install the
-Python packages of `requirements.txt` first.
+Python packages of `requirements.txt` first. Runs outside CI have their own targets, recorded in
+`doc/runs/`: `make crossings`, `make comp-offset-slow`, `make comp-memory`, `make comp-kick`,
+`make tapsel-bubbles`, `make clkgen-corners`, and `make plots` for the datasheet's plots.
 
 ## Layout of the project
 
@@ -112,7 +114,7 @@ Python packages of `requirements.txt` first.
 | layout/ | the KLayout script that draws resamp |
 | flow/ | the OpenROAD flow settings and constraints of the sequencer |
 | benches/ | ngspice decks, one a bench |
-| tafcyc/ | measurement code: command benches and post scripts |
+| tafcyc/ | measurement code (command benches and post scripts), the converter model in `tafcyc/model/`, and the datasheet plots |
 | tests/ | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | the design review, design notes with the failures met, and records of runs outside CI |
