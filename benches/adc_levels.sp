@@ -11,9 +11,11 @@ Eight of the sixteen levels converted by the whole core at TRIM = 16
 .model tafcyc_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=300p
 
 * KLU factors the matrix of the whole core several times faster than the default solver, and
-* reltol = 1e-3 halves the time steps. The trapezoidal rule, vntol = 10 uV and abstol = 0.1 nA
-* take another quarter off and leave the codes as they were (a cut run of two conversions at tt).
-.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10 method=trap
+* reltol = 1e-3 halves the time steps. chgtol = 0.1 pC takes another third off, since most time
+* points went to the truncation error of tiny device charges, and moves held values by at most
+* 55 uV at the input with the same codes. With it the trapezoidal rule stopped twice at slow on a
+* time step too small, and gear did not.
+.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10 method=gear chgtol=1e-13
 
 * Every node gets 1 GOhm to ground, so the plates and op-amp inputs that only charge holds have a
 * DC path and the operating point converges without ngspice's transient fallback. The leak moves a

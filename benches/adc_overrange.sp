@@ -6,10 +6,8 @@ Inputs 50 mV beyond full scale on either side, converted by the whole core at TR
 .param tend = {13*tclk + 3n}
 .model tafcyc_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=300p
 
-* KLU factors the matrix of the whole core several times faster than the default solver, and
-* reltol = 1e-3 halves the time steps. The trapezoidal rule, vntol = 10 uV and abstol = 0.1 nA
-* take another quarter off.
-.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10 method=trap
+* the numerical settings of adc_levels
+.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10 method=gear chgtol=1e-13
 
 * Every node gets 1 GOhm to ground, so the plates and op-amp inputs that only charge holds have a
 * DC path and the operating point converges without ngspice's transient fallback. The leak moves a

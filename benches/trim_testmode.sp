@@ -5,7 +5,8 @@ Test-mode trim search on the whole core
 * that the whole search is one transient from one operating point.
 .param tclk = {1/fclk}
 .model tafcyc_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=300p
-.option klu reltol=1e-3
+* the numerical settings of adc_levels
+.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10 method=gear chgtol=1e-13
 
 * 1 GOhm from every node to ground gives the charge-held nodes a DC path for the operating point
 .option rshunt=1e9
@@ -67,5 +68,5 @@ cdv dv 0 10f
 
 * The tester reads the pins, and the held S/H output and the tap bus for its seeds
 .save v(vin) v(dv) v(d1) v(d0) v(xadc.vshp) v(xadc.vshn) v(xadc.botp) v(xadc.botn)
-+ v(xadc.stb) v(xadc.op7)
++ v(xadc.stb) v(xadc.op7) v(xadc.xcomp7.pa) v(xadc.xcomp7.qa)
 .end

@@ -197,8 +197,8 @@ XMLP OUTP NLD VSS VSS sg13_lv_nmos w=36u l=1u ng=9 ad=7.44p as=7.44p pd=43.72u p
 XMLN OUTN NLD VSS VSS sg13_lv_nmos w=36u l=1u ng=9 ad=7.44p as=7.44p pd=43.72u ps=43.72u
 XMKP OUTP NCTL VSS VSS sg13_lv_nmos w=21u l=0.5u ng=7 ad=4.44p as=4.44p pd=26.96u ps=26.96u  $ the rest of the load current, under CMFB control; short, so NCTL stays fast
 XMKN OUTN NCTL VSS VSS sg13_lv_nmos w=21u l=0.5u ng=7 ad=4.44p as=4.44p pd=26.96u ps=26.96u
-XRDP OUTP OCM VSS rppd w=1u l=9.8u b=0  $ half of the differential load, about 2.6 kOhm; set on the extracted core
-XRDN OUTN OCM VSS rppd w=1u l=9.8u b=0
+XRDP OUTP OCM VSS rppd w=1u l=10.1u b=0  $ half of the differential load, about 2.7 kOhm; set on the extracted core at slow
+XRDN OUTN OCM VSS rppd w=1u l=10.1u b=0
 
 * CMFB: OCM against VCMR
 XMF0 FT NB VSS VSS sg13_lv_nmos w=32u l=2u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u

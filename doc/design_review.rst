@@ -288,3 +288,24 @@ Findings of the project's own runs
        for the extracted gain.
      - resamp_trim in signoff/resamp.toml and signoff/tafcyc.toml, on the extracted core
        (doc/notes/resamp_layout.rst)
+   * - P4
+     - The residue gain was read from one residue of +40 mV. The extracted core had an output
+       offset of +9.1 mV at code 16 at tt (schematic -0.2 mV), which that reading took as 2.8 %
+       of gain. The trim search chose a code whose real gain was about 7.78, the row hid a
+       shortfall at slow, and the model, which had no offset, missed model_agreement.
+     - blocks residue_gain at slow and model_agreement
+     - The gain is the slope over two runs a code at +40 mV and -40 mV, and the offset is printed
+       and goes into the model. The hold clock coupled twice as much to GP as to GN; its column
+       now runs on the axis and its track between the two gates (offset +0.3 mV). The load
+       resistors are 10.1 um long so that the trim reaches 8 at slow.
+     - resamp_trim (offset_code16_mv, residue_gain) in both configurations; adc_levels
+       (model_rms_code_error_lsb); doc/notes/resamp.rst and doc/notes/resamp_layout.rst
+   * - P5
+     - The test-mode search needs 55 to 65 conversions of the whole core, since comparator 7's
+       two decisions trip 2.1 mV apart, each decision and polarity has its own preamplifier level
+       at the trip, and held values scatter by tens of microvolts. At about 50 s a conversion that
+       is three times the 20 CPU-minutes a corner.
+     - blocks trim_testmode
+     - None yet. The tester seeds from comparator 7's preamplifier and halves narrow brackets in
+       the input; the row stays open until the core is cheaper and the decisions trip together.
+     - trim_testmode; tests of the search on a behavioural core; doc/notes/tester.rst

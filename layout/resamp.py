@@ -27,6 +27,7 @@ SPACE = 250        # metal edge to edge in the channels
 POWER = {"VDDA", "VDDD", "VSS"}
 PAIRS = [("GP", "GN"), ("BOTP", "BOTN"), ("VSHP", "VSHN"), ("DP", "DN"), ("SP", "SN"), ("OUTP", "OUTN"),
          ("BGP", "BGN")]
+HOLD_TRACKS = ("GP", "HOLD", "GN")
 TAP_REACH = 12000  # latch-up rules ask for a tie within 20 um
 
 
@@ -386,7 +387,7 @@ def choose_trunks(rows):
                 return False
         return not any(left <= x <= right and low < index <= high for left, right, index in blocked)
 
-    for net in sorted(channels, key=lambda net: (net not in POWER, twin(net) is None, net)):
+    for net in sorted(channels, key=lambda net: (net not in POWER, net != "HOLD", twin(net) is None, net)):
         low, high = min(channels[net]), max(channels[net])
         if low == high or net in trunks:
             continue
@@ -395,6 +396,16 @@ def choose_trunks(rows):
         other = twin(net) if twin(net) in channels else None
         if other:
             low, high = min(low, *channels[other]), max(high, *channels[other])
+
+        # HOLD runs on the axis and its track lies between the gate tracks, so that its fall puts
+        # the same charge on GP and GN. With the column 0.21 um off the axis and the track next to
+        # GP's alone, GP got 0.6 fF more of HOLD than GN, and the output 9 mV of offset.
+        if net == "HOLD":
+            if not free(0, width, low, high):
+                raise SystemExit("resamp: the axis is taken where HOLD needs its column")
+            taken.append((0, width, low, high))
+            trunks[net] = (0, low, high)
+            continue
         for step in range(4000):
             x = target + (step + 1) // 2 * 450 * (1 if step % 2 else -1)
             if other and (abs(x) < width + SPACE or not free(-x, width, low, high)):
@@ -426,11 +437,16 @@ def tracks_for(pins, trunks):
         if right - left < 520:
             middle = grid((left + right) // 2)
             spans[net] = (middle - 260, middle + 260)
+
+    # HOLD between the gate tracks
+    first = HOLD_TRACKS if set(HOLD_TRACKS) <= set(spans) else ()
     tracks, where = [], {}
-    for net in sorted(spans, key=lambda net: (net not in POWER, spans[net][0], net)):
+    order = sorted(spans, key=lambda net: (net not in POWER, net not in first,
+                                           first.index(net) if net in first else 0, spans[net][0], net))
+    for net in order:
         left, right = spans[net]
         for number, (width, end) in enumerate(tracks):
-            if net not in POWER and width == TRACK and end + SPACE + 300 < left:
+            if net not in POWER and net not in first and width == TRACK and end + SPACE + 300 < left:
                 tracks[number] = (width, right)
                 where[net] = number
                 break

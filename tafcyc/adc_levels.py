@@ -23,6 +23,8 @@ BITS = [f"v(d{bit})" for bit in range(8, -1, -1)]
 COLUMNS = ["v(vin)", "v(dv)"] + BITS
 READ_AFTER = 2e-9
 INPUT_TOLERANCE = 1e-4
+# the deck's charge tolerance, dropped when a half has to be run again
+CHARGE_TOLERANCE = " chgtol=1e-13"
 
 
 class RecordError(ValueError):
@@ -120,27 +122,44 @@ def deck(header, netlist, first, fclk):
             f".param fclk = {fclk}\n.param first = {first}\n" + body)
 
 
+def start(folder, text):
+    (folder / "adc_levels.sp").write_text(text)
+    log = open(folder / "adc_levels.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", "adc_levels.sp"], cwd=folder,
+                               stdout=log, stderr=subprocess.STDOUT)
+    return process, log
+
+
 def simulate(env, fclk):
-    """Both halves at once, one ngspice each; the log of each half and its folder."""
+    """Both halves at once, one ngspice each; the log of each half and its folder.
+
+    A half that stops on "timestep too small" is run again with ngspice's own charge tolerance,
+    which costs twice the time but has never stopped; the first log is kept beside it.
+    """
     runs = []
     for first in HALVES:
         folder = env["folder"] / f"levels_{first:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         spice.write_spiceinit(folder)
-        (folder / "adc_levels.sp").write_text(deck(env["header"], env["netlist"], first, fclk))
-        log = open(folder / "adc_levels.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", "adc_levels.sp"], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        runs.append((first, folder, process, log))
+        text = deck(env["header"], env["netlist"], first, fclk)
+        runs.append((first, folder, text, *start(folder, text)))
     done = []
-    for first, folder, process, log in runs:
+    for first, folder, text, process, log in runs:
         code = process.wait()
         log.close()
-        text = (folder / "adc_levels.log").read_text()
+        output = (folder / "adc_levels.log").read_text()
+        if code != 0 and "timestep too small" in output.lower() and CHARGE_TOLERANCE in text:
+            print(f"adc_levels: the half from level {first} stopped on a time step too small and is "
+                  "run again with the default chgtol", file=sys.stderr)
+            (folder / "adc_levels.log").rename(folder / "adc_levels_first_try.log")
+            process, log = start(folder, text.replace(CHARGE_TOLERANCE, ""))
+            code = process.wait()
+            log.close()
+            output = (folder / "adc_levels.log").read_text()
         if code != 0:
             raise spice.SimulationError(f"ngspice exited {code} on {folder / 'adc_levels.sp'}")
-        spice.check_log(text)
-        done.append((first, folder, text))
+        spice.check_log(output)
+        done.append((first, folder, output))
     return done
 
 
@@ -224,11 +243,12 @@ def model_codes(env, values):
     folder = env["folder"] / "model"
     process = os.environ.get("SIGNOFF_PROCESS", "tt")
     holds = blocks.sh_holds(env["header"], env["netlist"], folder)
-    gains, leftover, _ = blocks.residue(env["header"], env["netlist"], folder, process, [16])
+    gains, residue_offsets, leftover, _ = blocks.residue(env["header"], env["netlist"], folder, process,
+                                                         [16])
     offsets = blocks.comparator_offsets(env["header"], env["netlist"], folder)
     references, levels = blocks.ladder_steps(blocks.ladder_taps(env["header"], env["netlist"], folder))
     stage = converter.Stage(sh_gain=holds[0], residue_hold=holds[1], residue_gain=gains[16],
-                            leftover=leftover, levels=levels,
+                            residue_offset=residue_offsets[16], leftover=leftover, levels=levels,
                             thresholds=blocks.thresholds(offsets, references=references))
     return [int(code) for code in converter.convert(values, stage)]
 

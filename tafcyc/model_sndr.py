@@ -21,8 +21,8 @@ def stage_at_corner(env, cc):
     """The stage at the corner, at the code of least gain error as the residue_gain row chooses it."""
     folder = env["folder"]
     holds = blocks.sh_holds(env["header"], env["netlist"], folder)
-    code, gains, leftover, alpha = blocks.trimmed_residue(env["header"], env["netlist"], folder,
-                                                          env["process"])
+    code, gains, offset, leftover, alpha = blocks.trimmed_residue(env["header"], env["netlist"],
+                                                                  folder, env["process"])
     offsets = blocks.comparator_offsets(env["header"], env["netlist"], folder)
     sigma = blocks.comparator_sigma(env["header"], env["netlist"], folder, MISMATCH_SAMPLES)
     noise = blocks.noise(env["header"], env["netlist"], folder, cc, alpha, env["temp"])
@@ -30,7 +30,7 @@ def stage_at_corner(env, cc):
     references, levels = blocks.ladder_steps(taps)
     generator = np.random.default_rng(SEED)
     stage = converter.Stage(sh_gain=holds[0], residue_hold=holds[1], residue_gain=gains[code],
-                            leftover=leftover, noise=noise, levels=levels,
+                            residue_offset=offset, leftover=leftover, noise=noise, levels=levels,
                             thresholds=blocks.thresholds(offsets, sigma, generator, references))
     ideal = 0.35 + 0.5 * np.arange(1, 32) / 32
     return stage, {"code": code, "sigma": sigma, "offsets": offsets, "alpha": alpha,

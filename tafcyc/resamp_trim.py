@@ -80,6 +80,40 @@ def run_gain(figures):
     return held / residue
 
 
+def code_gain(positive, negative):
+    """Slope gain and output offset from the runs at +GAIN_RESIDUE and -GAIN_RESIDUE.
+
+    A gain taken from one residue would carry the amplifier's output offset over 40 mV as gain.
+    """
+    points = []
+    for figures in (positive, negative):
+        plate_release, plate_end, held = require(figures, ["plate_release", "plate_end", "held_end"])
+        points.append((plate_release - plate_end, held))
+    (residue_up, held_up), (residue_down, held_down) = points
+    if residue_up - residue_down <= 0:
+        raise MeasurementError("the two gain runs saw no residue step")
+    gain = (held_up - held_down) / (residue_up - residue_down)
+    return gain, held_up - gain * residue_up
+
+
+def gain_runs(codes):
+    """The two gain runs of each code, at level 0 with the residue either side of zero."""
+    runs = []
+    for code in codes:
+        for sign, suffix in ((1, ""), (-1, "_negative")):
+            new = GAIN_LEVEL * LEVEL_STEP + sign * GAIN_RESIDUE
+            runs.append((f"code{code:02d}{suffix}", {"code": code, "level": GAIN_LEVEL,
+                                                     "residue": sign * GAIN_RESIDUE,
+                                                     "vsh_prev": previous_vsh(new)}))
+    return runs
+
+
+def gains_of(runs, codes):
+    """Slope gain and output offset of each code, from its two gain runs."""
+    return {code: code_gain(run_of(runs, f"code{code:02d}"), run_of(runs, f"code{code:02d}_negative"))
+            for code in codes}
+
+
 def coupling_factor(figures):
     """Differential gate step over plate step."""
     gate_release, gate_end, plate_release, plate_end = require(
@@ -237,11 +271,7 @@ def window(process):
 
 def run_list(codes=CODES):
     """Name and .param values of every transient that the bench needs."""
-    runs = []
-    new = GAIN_LEVEL * LEVEL_STEP + GAIN_RESIDUE
-    for code in codes:
-        runs.append((f"code{code:02d}", {"code": code, "level": GAIN_LEVEL, "residue": GAIN_RESIDUE,
-                                          "vsh_prev": previous_vsh(new)}))
+    runs = gain_runs(codes)
     for level in SETTLE_LEVELS:
         new = level * LEVEL_STEP + SETTLE_RESIDUE
         runs.append((f"settle{level:+d}", {"level": level, "residue": SETTLE_RESIDUE,
@@ -269,7 +299,9 @@ def step_of(params):
 
 def figures_from_runs(runs, params, vdd, vddd, cc, temp_c, codes=CODES):
     """Every printed figure of the bench from the figures of each run."""
-    gains = [run_gain(run_of(runs, f"code{code:02d}")) for code in codes]
+    found = gains_of(runs, codes)
+    gains = [found[code][0] for code in codes]
+    offsets = [found[code][1] for code in codes]
     steps = steps_pct(gains)
     code = best_code(gains)
     nominal = run_of(runs, "code16")
@@ -282,6 +314,8 @@ def figures_from_runs(runs, params, vdd, vddd, cc, temp_c, codes=CODES):
     result = {
         "gain": gains[code], "code": code,
         "gain_code0": gains[0], "gain_code16": gains[16], "gain_code31": gains[31],
+        "offset_code16_mv": 1e3 * offsets[16],
+        "offset_max_mv": 1e3 * max(offsets, key=abs),
         "untrimmed_error_pct": 100.0 * (gains[16] / TARGET - 1),
         "step_min_pct": min(steps), "step_max_pct": max(steps),
         "monotonic": 1 if is_monotonic(gains) else 0,
@@ -352,11 +386,17 @@ def main():
 
     if "--gain-only" in sys.argv[1:]:
         # the residue_gain row alone: a few codes, none of the other figures
-        code, gains = search_best(
-            lambda codes: {int(name[4:]): run_gain(figures)
-                           for name, figures in simulate(run_list(codes)[:len(codes)]).items()})
+        offsets = {}
+
+        def gains_for(codes):
+            found = gains_of(simulate(gain_runs(codes)), codes)
+            offsets.update({known: offset for known, (_, offset) in found.items()})
+            return {known: gain for known, (gain, _) in found.items()}
+
+        code, gains = search_best(gains_for)
         print(f"gain = {gains[code]:.6g}")
         print(f"code = {code}")
+        print(f"offset_mv = {1e3 * offsets[code]:.6g}")
         for known in sorted(gains):
             print(f"gain_at_{known} = {gains[known]:.6g}")
         return

@@ -25,15 +25,21 @@ RESOLUTION = {1: 15e-6, 2: 3e-6}
 # How far the comparator's trip point, in S/H output volts, may lie from a guess taken from
 # another crossing, and from the ideal threshold at the start
 PRIOR_WIDTH = {1: 60e-6, 2: 60e-6}
-FIRST_WIDTH = 0.5e-3
+FIRST_WIDTH = 1e-3
 # Conversions allowed for one crossing and for the whole search, reference included. The search
 # gets 20 CPU-minutes a corner, and a conversion of the core with resamp extracted takes about
-# 150 s of CPU.
-MAX_TRIES = 8
-MAX_CONVERSIONS = 8
+# 50 s of CPU with gear.
+MAX_TRIES = 12
+MAX_CONVERSIONS = 22
 # Normal conversions for the reference: vin = 90.5 mV gives d1 = 1 with r1 = +28 mV, then
 # 8 r1 = 224 mV gives d2 = 4 with r2 = -26 mV, two residues of opposite sign at one code.
 REFERENCE_INPUT = 0.0905
+# Held values of the two decisions of one conversion this far apart give the preamplifier's gain
+PREAMP_SPAN = (5e-3, 40e-3)
+# A bracket this many resolutions wide or less is halved in the input
+BISECT_SPAN = 16
+# Held values and the preamplifier are read this far ahead of the strobe
+STROBE_LEAD = 0.2e-9
 # The bus and comparator 7 are read a little before the phase ends.
 PHASE_END_LEAD = 0.5e-9
 
@@ -71,6 +77,7 @@ class Conversion:
         self.index, self.vin, self.code, self.test, self.swapped = index, vin, code, test, swapped
         self.start = None
         self.held = {}
+        self.preamp = {}
         self.bus = {}
         self.c7 = {}
         self.pins = None
@@ -133,7 +140,7 @@ class Core:
 
     def run_to(self, when):
         lines = ["delete all", f"stop when time > {when:.6e}"]
-        lines.append("resume" if self.started else f"tran {self.period / 50:.4e} 1e-3 0 100p")
+        lines.append("resume" if self.started else f"tran {self.period / 50:.4e} 1e-3")
         self.started = True
         output = self.command(lines)
         if not any("interrupted" in line for line in output):
@@ -143,7 +150,8 @@ class Core:
         """Named measures; a name must never be a node's, or v(name) would read the measure."""
         names = [name for name, _ in requests]
         # a let takes a copy, so the differences are made again after every stop
-        lines = ["let held = v(xadc.vshp) - v(xadc.vshn)", "let bus = v(xadc.botp) - v(xadc.botn)"]
+        lines = ["let held = v(xadc.vshp) - v(xadc.vshn)", "let bus = v(xadc.botp) - v(xadc.botn)",
+                 "let preamp = v(xadc.xcomp7.pa) - v(xadc.xcomp7.qa)"]
         output = self.command(lines + [f"meas tran {name} {how}" for name, how in requests])
         return parse_measures(output, names)
 
@@ -172,21 +180,27 @@ class Core:
         conversion = Conversion(len(self.history) + 1, vin, code, test, swapped)
         conversion.start = start
         half = self.vddd / 2
+        strobes = self.measure([(f"strobe{phase}", f"when v(xadc.stb)={half} rise=1 "
+                                 f"td={start + phase * self.period:.6e}") for phase in (1, 2, 3)])
+        for phase in (1, 2, 3):
+            if not 0 < strobes[f"strobe{phase}"] - (start + phase * self.period) < self.period:
+                raise SearchError(f"no strobe in phase {phase} of conversion {conversion.index}")
+
+        # The held value and the preamplifier are read just ahead of the strobe, since the latch
+        # kicks both at the strobe and a reading on the edge depends on where the time steps fall.
         requests = []
         for phase in (1, 2, 3):
-            begin = start + phase * self.period
-            requests.append((f"held{phase}", f"find held when v(xadc.stb)={half} rise=1 td={begin:.6e}"))
-            requests.append((f"strobe{phase}", f"when v(xadc.stb)={half} rise=1 td={begin:.6e}"))
+            before = strobes[f"strobe{phase}"] - STROBE_LEAD
+            requests.append((f"held{phase}", f"find held at={before:.6e}"))
+            requests.append((f"preamp{phase}", f"find preamp at={before:.6e}"))
         for phase in (1, 2):
             end = start + (phase + 1) * self.period - PHASE_END_LEAD
             requests.append((f"bus{phase}", f"find bus at={end:.6e}"))
             requests.append((f"c7{phase}", f"find v(xadc.op7) at={end:.6e}"))
         values = self.measure(requests)
         for phase in (1, 2, 3):
-            begin = start + phase * self.period
-            if not 0 < values[f"strobe{phase}"] - begin < self.period:
-                raise SearchError(f"no strobe in phase {phase} of conversion {conversion.index}")
             conversion.held[phase] = values[f"held{phase}"]
+            conversion.preamp[phase] = values[f"preamp{phase}"]
         for phase in (1, 2):
             conversion.bus[phase] = values[f"bus{phase}"]
             conversion.c7[phase] = values[f"c7{phase}"] > half
@@ -229,21 +243,57 @@ class Crossing:
 
     The next input is picked from the held S/H value that the decision was made on: the trip
     point in S/H volts lies between the largest held value decided below and the smallest decided
-    above, and a straight line through the held values maps it back to the input. Only the
-    decisions bound the result.
+    above, and a straight line through the held values maps it back to the input. Once a point
+    carries comparator 7's preamplifier output at the strobe, the trip point is guessed where that
+    output reaches the latch's trip level, on a line through the two points nearest to it, or
+    through one point and the preamplifier's gain. Only the decisions bound the result.
     """
 
-    def __init__(self, decision, trip, width, slope, resolution, intercept=0.0):
+    def __init__(self, decision, trip, width, slope, resolution, intercept=0.0, preamp_gain=None,
+                 latch_level=None, rough_level=0.0):
         self.decision = decision
         self.trip = trip
         self.width = width
         self.slope = slope
         self.intercept = intercept
         self.resolution = resolution
+        self.preamp_gain = preamp_gain
+        self.latch_level = latch_level
+        self.rough_level = rough_level
         self.points = []
 
-    def add(self, vin, held, above):
-        self.points.append((vin, held, above))
+    def add(self, vin, held, above, preamp=None):
+        self.points.append((vin, held, above, preamp))
+
+    def preamp_trip(self):
+        """Held value at which the preamplifier output reaches the latch's trip level.
+
+        The trip level is the preamplifier output at which the latch turns over, learnt from an
+        earlier crossing of the same decision. Without one a rough level stands in (the other
+        decision's, or zero), and the guess is not taken as close. None without a reading.
+        """
+        level = self.rough_level if self.latch_level is None else self.latch_level
+        known = sorted((point for point in self.points if point[3] is not None),
+                       key=lambda point: abs(point[3] - level))
+        if not known or not self.preamp_gain:
+            return None
+        gain = self.preamp_gain
+        if len(known) >= 2:
+            (_, h0, _, q0), (_, h1, _, q1) = known[0], known[1]
+            # a secant over two points far enough apart for the held values' few-uV scatter
+            if abs(h1 - h0) > 4 * self.resolution * abs(self.slope):
+                local = (q1 - q0) / (h1 - h0)
+                if 0.5 * gain < local < 2 * gain or 2 * gain < local < 0.5 * gain:
+                    gain = local
+        _, held, _, preamp = known[0]
+        return held + (level - preamp) / gain
+
+    def latch_reading(self):
+        """Preamplifier output at the trip, halfway between the bracket's two readings."""
+        low, high = self.bounds()
+        if not (low and high) or low[3] is None or high[3] is None:
+            return None
+        return (low[3] + high[3]) / 2
 
     def bounds(self):
         below = [point for point in self.points if not point[2]]
@@ -266,21 +316,21 @@ class Crossing:
         """Input that gives this held value, on a line through the points so far."""
         if len(self.points) >= 2:
             ordered = sorted(self.points, key=lambda point: point[0])
-            (v0, h0, _), (v1, h1, _) = ordered[0], ordered[-1]
+            (v0, h0, *_), (v1, h1, *_) = ordered[0], ordered[-1]
             if v1 != v0:
                 slope = (h1 - h0) / (v1 - v0)
                 # two points a few microvolts apart give a noisy slope, so keep it near the guess
                 if 0.5 * self.slope < slope < 2 * self.slope:
                     return v0 + (held - h0) / slope
         if self.points:
-            v0, h0, _ = self.points[-1]
+            v0, h0, *_ = self.points[-1]
             return v0 + (held - h0) / self.slope
         return (held - self.intercept) / self.slope
 
     def line(self):
         """Slope and intercept of the held value against the input, from the outermost points."""
         ordered = sorted(self.points, key=lambda point: point[0])
-        (v0, h0, _), (v1, h1, _) = ordered[0], ordered[-1]
+        (v0, h0, *_), (v1, h1, *_) = ordered[0], ordered[-1]
         slope = (h1 - h0) / (v1 - v0) if v1 != v0 else self.slope
         if not 0.5 * self.slope < slope < 2 * self.slope:
             slope = self.slope
@@ -288,10 +338,17 @@ class Crossing:
 
     def next_input(self):
         resolution = self.resolution
+        estimate = self.preamp_trip()
+        if estimate is not None:
+            self.trip = estimate
+            if self.latch_level is not None:
+                self.width = min(self.width, 2 * resolution * abs(self.slope))
         low, high = self.bounds()
         bottom = low[0] if low else -math.inf
         top = high[0] if high else math.inf
-        if top - bottom <= 4 * resolution:
+        # The held values scatter by some tens of microvolts from one conversion to the next, so a
+        # narrow bracket is halved in the input itself.
+        if top - bottom <= BISECT_SPAN * resolution:
             return (bottom + top) / 2
 
         # While the decisions agree with a close guess of the trip point, aim at it and close on it.
@@ -312,10 +369,11 @@ class Crossing:
         if low and high:
             vin = self.input_for((low[1] + high[1]) / 2)
             return vin if bottom < vin < top else (bottom + top) / 2
+        # the widening starts from the guess, or from the last decision where that lies beyond it
         reach = self.width * 2 ** (len(self.points) - 1)
         if low:
-            return max(self.input_for(low[1] + reach), bottom + 2 * resolution)
-        return min(self.input_for(high[1] - reach), top - 2 * resolution)
+            return max(self.input_for(max(self.trip, low[1]) + reach), bottom + 2 * resolution)
+        return min(self.input_for(min(self.trip, high[1]) - reach), top - 2 * resolution)
 
 
 class Tester:
@@ -326,23 +384,59 @@ class Tester:
         self.first = {}
         self.second = {}
         self.trip_second = {}
+        self.trip_first = {}
         self.line = None
         self.gains = {}
         self.slope = 8.0
+        self.preamp_gain = None
+        # The latch turns over at a different preamplifier output for each decision and reference
+        # polarity (+6.1 mV and +2.5 mV for the second and first decisions, about -5 mV for the
+        # second with the reference swapped, at tt), so each keeps its own.
+        self.latch_level = {}
+
+    def learn_preamp(self, conversion):
+        """Comparator 7's preamplifier gain from the two decisions of one test conversion.
+
+        Both decisions compare the held value with the same tap, so their preamplifier outputs lie
+        on one line. Near a second-decision crossing the first held value sits about 27 mV from
+        the trip point, where the preamplifier is a few percent short of linear, which is good
+        enough for a seed. Near a first-decision crossing the second held value is far out and the
+        preamplifier saturated, so those conversions are not used.
+        """
+        (h1, q1), (h2, q2) = ((conversion.held[phase], conversion.preamp[phase]) for phase in (1, 2))
+        if PREAMP_SPAN[0] < abs(h2 - h1) < PREAMP_SPAN[1]:
+            self.preamp_gain = (q2 - q1) / (h2 - h1)
 
     def polarity_sign(self, swapped):
         return -1.0 if swapped else 1.0
 
     def find(self, crossing, code, swapped):
+        key = (crossing.decision, swapped)
         for _ in range(MAX_TRIES):
             if crossing.done():
-                return crossing.value()
+                return self.closed(crossing, key)
+            crossing.preamp_gain = self.preamp_gain
+            crossing.latch_level = self.latch_level.get(key)
+            crossing.rough_level = self.latch_level.get((3 - crossing.decision, swapped), 0.0)
             vin = crossing.next_input()
             conversion = self.core.convert(vin, code, True, swapped)
-            crossing.add(vin, conversion.held[crossing.decision], conversion.c7[crossing.decision])
+            self.learn_preamp(conversion)
+            decision = crossing.decision
+            crossing.add(vin, conversion.held[decision], conversion.c7[decision],
+                         conversion.preamp[decision])
+            # the search's record, in the bench's log
+            print(f"{conversion!r}, held {1e3 * conversion.held[decision]:+.6f} mV, "
+                  f"preamplifier {1e3 * conversion.preamp[decision]:+.4f} mV", file=sys.stderr, flush=True)
         if crossing.done():
-            return crossing.value()
+            return self.closed(crossing, key)
         raise SearchError(f"no bracket after {MAX_TRIES} conversions: {crossing.points}")
+
+    def closed(self, crossing, key):
+        """A closed crossing's value; its preamplifier readings give the latch's trip level."""
+        reading = crossing.latch_reading()
+        if reading is not None:
+            self.latch_level[key] = reading
+        return crossing.value()
 
     def second_crossing(self, code, swapped):
         sign = self.polarity_sign(swapped)
@@ -367,9 +461,15 @@ class Tester:
 
     def first_crossing(self, code, swapped):
         if swapped not in self.first:
-            trip = self.trip_second.get(swapped, self.polarity_sign(swapped) * THRESHOLD)
-            crossing = Crossing(1, trip, PRIOR_WIDTH[1], 1.0, RESOLUTION[1])
-            self.first[swapped] = self.find(crossing, code, swapped)[0]
+            sign = self.polarity_sign(swapped)
+            if self.trip_first:
+                # the other polarity's trip point moved by twice the threshold
+                trip, width = self.trip_first[not swapped] + 2 * sign * THRESHOLD, PRIOR_WIDTH[1]
+            else:
+                # the second decision's trip point, a few millivolts away
+                trip, width = self.trip_second.get(swapped, sign * THRESHOLD), FIRST_WIDTH
+            crossing = Crossing(1, trip, width, 1.0, RESOLUTION[1])
+            self.first[swapped], self.trip_first[swapped] = self.find(crossing, code, swapped)
         return self.first[swapped]
 
     def gain_guess(self, code):

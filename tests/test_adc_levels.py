@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -203,3 +204,41 @@ def test_table_refuses_a_log_without_a_level(tmp_path):
         adc_levels.table(write_log(tmp_path, skip="code_09"))
     with pytest.raises(adc_levels.RecordError, match="not one"):
         adc_levels.table(tmp_path / "nothing")
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# stands in for ngspice: stops on a time step too small while the deck sets chgtol
+if grep -q "chgtol=1e-13" "$2"; then
+    echo "doAnalyses: TRAN:  Timestep too small; time = 1.9e-07"
+    exit 1
+fi
+echo "power_mw = 4.9"
+"""
+
+
+def fake_simulator(tmp_path, monkeypatch, script):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    (binary / "ngspice").write_text(script)
+    (binary / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return {"header": header, "netlist": netlist, "folder": tmp_path / "run"}
+
+
+def test_a_half_stopped_on_a_small_time_step_runs_again(tmp_path, monkeypatch):
+    env = fake_simulator(tmp_path, monkeypatch, FAKE_NGSPICE)
+    runs = adc_levels.simulate(env, 40e6)
+    assert [first for first, *_ in runs] == list(adc_levels.HALVES)
+    for first, folder, output in runs:
+        assert "power_mw = 4.9" in output
+        assert "chgtol=" not in (folder / "adc_levels.sp").read_text()
+        assert "Timestep too small" in (folder / "adc_levels_first_try.log").read_text()
+
+
+def test_any_other_stop_fails(tmp_path, monkeypatch):
+    env = fake_simulator(tmp_path, monkeypatch, "#!/bin/sh\necho 'Error: no such model'\nexit 1\n")
+    with pytest.raises(adc_levels.spice.SimulationError):
+        adc_levels.simulate(env, 40e6)

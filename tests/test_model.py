@@ -101,20 +101,23 @@ def test_trim_search_finds_best_code_with_few_runs(monkeypatch):
 
     def fake_residue(header, netlist, folder, process, codes):
         simulated.extend(codes)
-        return {code: 7.62 * math.exp(0.0045 * code - 0.00004 * code ** 2) for code in codes}, 1e-5, 0.8
+        gains = {code: 7.62 * math.exp(0.0045 * code - 0.00004 * code ** 2) for code in codes}
+        return gains, {code: 1e-4 * code for code in codes}, 1e-5, 0.8
 
     monkeypatch.setattr(blocks, "residue", fake_residue)
-    code, gains, leftover, alpha = blocks.trimmed_residue("h", "n", "f", "tt")
+    code, gains, offset, leftover, alpha = blocks.trimmed_residue("h", "n", "f", "tt")
     every = {c: 7.62 * math.exp(0.0045 * c - 0.00004 * c ** 2) for c in range(32)}
     assert code == min(every, key=lambda c: abs(every[c] - 8.0))
     assert len(simulated) == len(set(simulated)) <= 8
     assert leftover == 1e-5 and alpha == 0.8
+    assert offset == pytest.approx(1e-4 * code)
 
 
 def test_trim_search_stops_at_the_end_of_the_range(monkeypatch):
     from tafcyc.model import blocks
     monkeypatch.setattr(blocks, "residue",
-                        lambda h, n, f, p, codes: ({c: 7.0 + 0.01 * c for c in codes}, 0.0, 0.8))
+                        lambda h, n, f, p, codes: ({c: 7.0 + 0.01 * c for c in codes},
+                                                   {c: 0.0 for c in codes}, 0.0, 0.8))
     assert blocks.trimmed_residue("h", "n", "f", "tt")[0] == 31
 
 

@@ -42,6 +42,18 @@ def test_gain_from_a_run():
         trim.run_gain({"plate_release": 0.04, "plate_end": 0.04, "held_end": 0.32})
 
 
+def test_slope_gain_cancels_the_output_offset():
+    positive = {"plate_release": 0.041, "plate_end": 0.001, "held_end": 8.0 * 0.04 + 0.009}
+    negative = {"plate_release": -0.039, "plate_end": 0.001, "held_end": -8.0 * 0.04 + 0.009}
+    gain, offset = trim.code_gain(positive, negative)
+    assert gain == pytest.approx(8.0)
+    assert offset == pytest.approx(0.009)
+    # one run alone reads the offset as 2.8 % of gain
+    assert trim.run_gain(positive) == pytest.approx(8.225)
+    with pytest.raises(trim.MeasurementError):
+        trim.code_gain(negative, positive)
+
+
 def test_coupling_factor():
     figures = {"gate_release": 0.0, "gate_end": -0.032, "plate_release": 0.04, "plate_end": 0.0}
     assert trim.coupling_factor(figures) == pytest.approx(0.8)
@@ -104,6 +116,7 @@ def test_figures_from_known_runs():
     assert figures["gate_left_ppm"] == pytest.approx(5.0)
     assert figures["plate_gate_left_ppm"] == pytest.approx(5.0)
     assert figures["hold_peak_mv"] == pytest.approx(200.0)
+    assert figures["offset_code16_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("level", [-7, 7])

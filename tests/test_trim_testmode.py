@@ -1,3 +1,4 @@
+import math
 import random
 from pathlib import Path
 
@@ -86,6 +87,44 @@ def test_crossing_with_a_good_guess_takes_few_conversions():
     assert max(counts) <= 4
 
 
+def preamp_comparator(gain, offset, zero, preamp_gain, latch_level=0.0):
+    """A linear stage, a preamplifier of tanh shape that crosses zero at a held value of zero, and
+    a latch that turns over where the preamplifier output reaches latch_level."""
+    def decide(vin):
+        held = gain * vin + offset
+        preamp = 0.035 * preamp_gain * math.tanh((held - zero) / 0.035)
+        return held, math.copysign(1.0, preamp_gain) * (preamp - latch_level) > 0, preamp
+    return decide
+
+
+def true_crossing(gain, offset, zero, preamp_gain, latch_level):
+    held = zero + 0.035 * math.atanh(latch_level / (0.035 * preamp_gain))
+    return (held - offset) / gain
+
+
+@pytest.mark.parametrize("offset, latch_level", [(6e-3, 0.0), (-4e-3, 0.0), (8e-3, 4e-3), (8e-3, -3e-3)])
+def test_first_crossing_from_a_poor_seed(offset, latch_level):
+    # the seed ignores a 6 mV output offset and the latch's level is not known yet
+    crossing = Crossing(2, 0.03125, 1e-3, 8.0, 3e-6, preamp_gain=-2.5)
+    decide = preamp_comparator(7.97, offset, 0.0311, -3.0, latch_level)
+    count = run_crossing(crossing, decide)
+    vin, _ = crossing.value()
+    assert abs(vin - true_crossing(7.97, offset, 0.0311, -3.0, latch_level)) <= 3e-6
+    assert count <= 10
+    assert crossing.latch_reading() == pytest.approx(latch_level, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("offset, latch_level", [(8e-3, 4e-3), (-5e-3, -3e-3)])
+def test_latch_level_from_an_earlier_crossing_closes_in_few(offset, latch_level):
+    crossing = Crossing(2, 0.03125, 1e-3, 8.0, 3e-6, preamp_gain=-2.5,
+                        latch_level=latch_level + 0.05e-3)
+    decide = preamp_comparator(7.97, offset, 0.0311, -3.0, latch_level)
+    count = run_crossing(crossing, decide)
+    vin, _ = crossing.value()
+    assert abs(vin - true_crossing(7.97, offset, 0.0311, -3.0, latch_level)) <= 3e-6
+    assert count <= 4
+
+
 def test_crossing_refuses_decisions_out_of_order():
     crossing = Crossing(1, 0.03125, 0.5e-3, 1.0, 15e-6)
     crossing.add(0.031, 0.031, True)
@@ -132,3 +171,56 @@ def test_reference_walks_to_the_best_code(base, around, best):
     assert gains[code] == pytest.approx(base * 1.003 ** code)
     neighbours = [neighbour for neighbour in (code - 1, code + 1) if 0 <= neighbour <= 31]
     assert all(neighbour in gains for neighbour in neighbours)
+
+
+class StageCore:
+    """A behavioural core for the whole search: an S/H, a residue stage with an output offset, and
+    comparator 7, whose two decisions trip with their own offsets and whose preamplifier reads its
+    own level at each trip point, as on the transistors."""
+
+    # trip offsets by decision, and preamplifier levels at the trip by decision and reference swap
+    OFFSETS = {1: -0.9e-3, 2: 1.4e-3}
+    LEVELS = {(1, False): 2.5e-3, (2, False): 6.1e-3, (1, True): -1.5e-3, (2, True): -5.0e-3}
+
+    def __init__(self, gain16=7.92, step=0.0032, offset=9e-3):
+        self.gain16, self.step, self.offset = gain16, step, offset
+        self.history = []
+
+    def gain(self, code):
+        return self.gain16 * (1 + self.step) ** (code - 16)
+
+    def convert(self, vin, code, test, swapped):
+        gain = self.gain(code)
+        conversion = Conversion(len(self.history) + 1, vin, code, test, swapped)
+        if test:
+            # the mid tap throughout, and comparator 7 at +-28.9 mV in held volts
+            threshold = -0.0289 if swapped else 0.0289
+            held = {1: 0.998 * vin}
+            held[2] = gain * held[1] + self.offset
+            held[3] = gain * held[2] + self.offset
+            for phase in (1, 2):
+                trip = threshold + self.OFFSETS[phase]
+                conversion.preamp[phase] = (-3.0 * 0.035 * math.tanh((held[phase] - trip) / 0.035)
+                                            + self.LEVELS[phase, swapped])
+                conversion.c7[phase] = held[phase] > trip
+            conversion.preamp[3] = 0.0
+        else:
+            first = vin - 0.0625
+            held = {1: vin, 2: gain * first + self.offset}
+            held[3] = gain * (held[2] - 0.25) + self.offset
+            conversion.bus = {1: 0.0625, 2: 0.25}
+        conversion.held = held
+        self.history.append(conversion)
+        return conversion
+
+
+@pytest.mark.parametrize("gain16, step", [(7.92, 0.0032), (7.70, 0.0025), (8.20, 0.0045)])
+def test_whole_search_on_a_behavioural_core(gain16, step):
+    core = StageCore(gain16, step)
+    found = tester.Tester(core).search()[0]
+    best, _ = tester.reference(core, found)
+    assert best == min(range(32), key=lambda code: abs(core.gain(code) - 8.0))
+    assert abs(found - best) <= 1
+    # The search takes 55 to 65 conversions here, about three times what the bench's budget buys
+    # on the transistors; this bound only catches a search that runs away.
+    assert len(core.history) <= 80

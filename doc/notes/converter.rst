@@ -80,10 +80,37 @@ trapezoidal, reltol 1e-3, vntol 10 uV        89.480 mV   217.054 mV     101     
 
 Every setting gives the same codes, and the residues agree within 0.4 %, which is a few thousandths
 of an LSB at the input after the third decision. adc_levels and adc_overrange therefore run with
-the trapezoidal rule, vntol = 10 uV and abstol = 0.1 nA, a quarter cheaper. The tester needs its
-held values to a few microvolts, so trim_testmode keeps gear, reltol = 1e-3 and the 100 ps limit,
-which stay within 0.06 % of the reference. Device evaluation takes 85 % of the time, about 5.6 us
-for each PSP transistor an iteration, so the cost follows the transistor count.
+the trapezoidal rule, vntol = 10 uV and abstol = 0.1 nA, a quarter cheaper. Device evaluation takes
+85 % of the time, about 5.6 us for each PSP transistor an iteration, so the cost follows the
+transistor count.
+
+With resamp extracted the core has about 2600 PSP devices, since the extraction gives every finger
+its own device. A profile of nine clocks at tt (rusage in ngspice) showed 3576 time points of which
+940 were rejected, 3.8 iterations a point, and 90 % of the time in loading the matrix. Most of the
+points are spent on the truncation error of the small device charges, which ngspice bounds by
+chgtol (1e-14 C by default). A second cut deck (a warm-up conversion and the levels -499.5 mV and
+-433.1 mV, 13 clocks, tt) was run with the trapezoidal settings above and three values of chgtol:
+
+======================  =============================  ========  ==========  =========
+Setting                 held values against the first  codes     power       CPU
+======================  =============================  ========  ==========  =========
+trapezoidal, 1e-14      (reference of this table)      1, 34     4.9265 mW   261 s
+trapezoidal, 1e-13      33 uV to 104 uV                1, 34     4.9283 mW   141 s
+trapezoidal, 3e-13      80 uV to 175 uV                1, 34     4.9313 mW   139 s
+trapezoidal, 1e-12      not compared                   no DV     not read    89 s
+gear, 1e-13             53 uV to 216 uV                1, 34     4.9263 mW   167 s
+======================  =============================  ========  ==========  =========
+
+The held values are read in the flat part of each phase, before the strobe. At 1e-13 the first
+held value and the first residue move by at most 55 uV referred to the input, 0.03 LSB, and later
+residues by that times 8 per cycle, as they should. The trapezoidal rule at 1e-13 then stopped on a
+time step too small twice at slow (the half from level 8 at 192 ns, and the half from level 0 at
+12.5 MS/s at 334 ns), and so did chgtol = 5e-14 with a 0.25 ns step limit at the second place,
+while gear at 1e-13 ran through both. adc_levels, adc_overrange and trim_testmode therefore run
+with gear and chgtol = 1e-13, about 35 % cheaper than before. Should a half of adc_levels still
+stop on a time step too small, it is run again with the default chgtol and the first log is kept.
+The tester's crossings are bracketed from decisions made with the same settings as its reference
+conversions, so a fixed error of this size moves both alike.
 
 Reference drop. At tt five of the sixteen levels read one code away from mid-scale (-433, -367 and
 -300 mV one low, +366 and +432 mV one high; build/h_sheet/levels_tt). Cycle by cycle, the bottom

@@ -100,11 +100,12 @@ On an extracted netlist, whose devices are numbered and split into fingers, the 
 coupling capacitor by its plates and the tail, input device and cascode by their drain, gate and
 source, and probes one finger of each.
 
-The runs are the 32 codes (level 0, residue 40 mV, where the circuit is symmetric and the output
-offset is zero), levels -7, -2, 0, +2 and +7 with a 31.25 mV residue and the sampling switch kept
-closed, one run with a 62.5 mV residue that puts the positive output at 0.75 V for the stack
-headroom, and one run where VSHP falls from 0.85 V to 0.55 V for the plate switch. The gain is the
-held output over the plate step. The settled fraction is the output at the phase edge over its final
+The runs are two for each of the 32 codes (level 0, residues of +40 mV and -40 mV), levels -7, -2,
+0, +2 and +7 with a 31.25 mV residue and the sampling switch kept closed, one run with a 62.5 mV
+residue that puts the positive output at 0.75 V for the stack headroom, and one run where VSHP falls
+from 0.85 V to 0.55 V for the plate switch. The gain is the slope of the held output against the
+plate step between the two runs of a code, and the output offset is what is left at zero residue.
+The bench prints the offset at code 16 and the largest one over the codes. The settled fraction is the output at the phase edge over its final
 value, and the time constant comes from the remaining error 2.5 ns and 4.5 ns after the taps close.
 benches/resamp_trim_startup.sp ramps both supplies in 1 us and prints the time from the end of the
 ramp to 98 % of the final supply current.
@@ -302,8 +303,8 @@ transient fallback (build/h_layout/s2_slow).
 
 **Gain on the extracted core.** Extracted devices carry ``pre_layout=0``, which drops the model's
 own gate overlap and fringe capacitance. alpha rose from 0.807 to 0.837 at tt and the untrimmed gain
-to +4.7 % at tt and +7.8 % at fast, where even code 0 gave 8.142. The load resistors are now 9.8u
-long instead of 10.25u, set on the extracted core. The schematic, which keeps the model's own
+to +4.7 % at tt and +7.8 % at fast, where even code 0 gave 8.142. The load resistors went from 10.25u
+to 9.8u, set on the extracted core (and later to 10.1u, see the gain read from one residue). The schematic, which keeps the model's own
 capacitance, now sits lower (see Extracted core above).
 
 **Gates drifting with the bias.** VGCM came from a single replica at 30 uA, about 4 kOhm, and held
@@ -348,6 +349,26 @@ r3_cmc, whose default vmax is 9.9e9 V, and the kit's rppd card sets no vmax. The
 the first Newton iterates of an operating point, before dynamic gmin stepping converges (2 of 39
 runs at slow, none at tt and fast, none in the CM-loop deck). The converged operating points are
 normal, so the warnings are left as they are.
+
+**Gain read from one residue.** The gain was first the held output over the plate step of a
+single run at +40 mV, which assumed no output offset. The extracted core has one. At code 16 at tt
+(the deck of ``signoff sim signoff/tafcyc.toml resamp_trim --corner tt``, run again by hand at
+-40 mV) the held output was +325.820 mV at +40 mV and -307.601 mV at -40 mV, a slope of 7.918 and
+an offset of +9.1 mV at the output, while the schematic gave +314.154 mV and -314.597 mV (7.860 and
+-0.2 mV). The single run read the offset as 2.8 % of extra gain, so the trim search chose code 10,
+whose real gain is about 7.78. The test-mode tester and the reference of normal conversions both
+take the gain from a slope and were pointing at a different code. Every code now gets two runs.
+The offset came from the hold clock's wiring (doc/notes/resamp_layout.rst), and with that mended
+it is +0.3 mV. Read as a slope, the gain at slow reached only 7.873 at code 31, so the load
+resistors went from 9.8 um to 10.1 um.
+
+**Simulation cost.** Gmin stepping fails on every run of the deck and source stepping then finds
+the operating point, so the deck skips straight to source stepping (``gminsteps=0``), which gives
+the same operating point and figures. The step limit is 100 ps rather than 25 ps. At code 16 at tt
+on the extracted netlist this moved the gain by 4 ppm, alpha by 1e-5 and the settled fraction by
+1.4e-4, and cut a run from 14.7 s to 8.7 s of CPU. The whole bench at tt (``signoff sim
+signoff/tafcyc.toml resamp_trim --corner tt``, still with one run a code) took 303 s of CPU instead
+of 840 s, with the same figures to the digits printed.
 
 Not run yet
 -----------

@@ -52,7 +52,9 @@ and row 8 holds XMIN, XMIP, so each side has its centroid on the axis and one qu
 orientation. The gate contacts sit on the inner ends, next to the axis. The two 20 um coupling
 capacitors sit side by side just below the hold row, with their top-plate tabs on the inner
 edges. GP and GN then have mirrored Metal4 columns 2.2 um either side of the axis and tracks of
-equal span, and so have BOTP/BOTN, VSHP/VSHN, DP/DN, SP/SN, OUTP/OUTN and BGP/BGN.
+equal span, and so have BOTP/BOTN, VSHP/VSHN, DP/DN, SP/SN, OUTP/OUTN and BGP/BGN. HOLD, the
+gate of the three hold switches, has its column on the axis, and in the channel above the hold row
+its track lies between those of GP and GN (see the output offset under Problems met).
 
 The degeneration row reads dummy, XRS0, XRS1, dummy, XRS2, XRS3, dummy. In the trim row the P and
 N branches of each bit alternate in an ABBA order (for bit 0: R0P00 R0N00 R0N01 R0P01 R0P02 R0N02
@@ -62,17 +64,16 @@ dummy, XRDN, dummy. Dummies are rppd of the same size with both ends on VSS, whi
 Checks
 ------
 
-These ran on the layout as it is now, after the last change to ``cells/resamp.spice``. A whole
-run, ``signoff run signoff/resamp.toml -j 2`` (20 minutes, log in build/h_layout/whole_v2.log),
-then gave SIGNOFF PASS with the same results and residue_gain met at all three corners. Mismatch
-was not simulated.
+These ran on the layout as it is now, after the move of HOLD and with the 10.1 um load resistors.
+A whole run, ``signoff run signoff/resamp.toml``, ended in SIGNOFF PASS with residue_gain met at
+all three corners (see the gain at slow under Problems met). Mismatch was not simulated.
 
 =============  ==============================================================================
 Check          Result
 =============  ==============================================================================
 drc            no violation (``signoff run signoff/resamp.toml --only drc,lvs -j 1``, 21 s)
 lvs            156 devices and 17 ports match (same run)
-pex            1801 fF of wiring (resamp.wiring_fF), capacitance only (``--only pex``)
+pex            1800 fF of wiring (resamp.wiring_fF), capacitance only (``--only pex``)
 faults         quad_drain_swap caught by lvs (``--only faults``)
 =============  ==============================================================================
 
@@ -90,7 +91,7 @@ touches the net, in build/signoff/resamp/netlists/resamp.spice of the pex run.
 ==========  ========  ==========  ========
 Net         fF        Net         fF
 ==========  ========  ==========  ========
-GP          20.6      GN          21.9
+GP          20.5      GN          22.3
 BOTP        30.9      BOTN        28.2
 OUTP        35.6      OUTN        37.8
 SP          98.5      SN          92.9
@@ -98,10 +99,10 @@ DP          64.6      DN          64.1
 VSHP        15.8      VSHN        19.4
 BZP         9.2       BZN         9.2
 BGP         16.1      BGN         16.5
-VGCM        105.7
+VGCM        105.3
 ==========  ========  ==========  ========
 
-Of the 20.6 fF on GP, 1.3 fF is to BOTP and so adds to the coupling capacitor. The schematic's
+Of the 20.5 fF on GP, 1.3 fF is to BOTP and so adds to the coupling capacitor. The schematic's
 estimated wire and bottom-plate capacitors (CBPP, CBPN, CGWP, CGWN, CBBP, CBBN) are out of
 ``cells/resamp.spice``, since the extraction gives these loads.
 
@@ -114,6 +115,8 @@ coupling capacitor by its plates (GP, BOTP) and the three headroom devices by th
 source, and probes one finger of each. The extracted figures come from ``signoff sim
 signoff/resamp.toml resamp_trim --corner CORNER --out build/h_layout/v2_CORNER -j 1``, and the
 schematic ones from the same command with ``--schematic`` and ``--out build/h_layout/s2_CORNER``.
+These runs came before the move of HOLD and took the gain from one residue, so the extracted gains
+below count an output offset of about 9 mV at tt as gain (see the output offset under Problems met).
 
 ==========================================  ============  ============  ============
 Figure                                      tt            slow          fast
@@ -153,8 +156,8 @@ never turned on (build/h_layout/final_CORNER and x2_slow).
 model's own allowance for gate overlap and fringe capacitance, since an extraction is expected to
 supply it. The input pair then loads the coupling capacitor less and alpha rises from 0.807 to 0.837
 at tt. The schematic with ``pre_layout=0`` on every MOS gave +9.0 % at tt (build/h_layout/p0_tt),
-the extracted core +4.7 %. The load resistors are now 9.8 um long instead of 10.25 um, which takes
-the gain at code 16 to 8.152 at tt. We did not centre it on 8.000, because on the extracted core
+the extracted core +4.7 %. The load resistors then went from 10.25 um to 9.8 um, which took
+the gain at code 16 to 8.152 at tt (read from one residue, see the gain at slow below). We did not centre it on 8.000, because on the extracted core
 slow sits 4 % below tt and its code 31 is only 3.1 % above its code 16. With 8.000 at tt, code 31 at
 slow would give about 7.92 (scaled from the runs above, not simulated). The setting keeps both ends
 in reach.
@@ -213,6 +216,38 @@ devices by their nets, with a test on a small extracted netlist in tests/test_re
 
 **Load dummies.** The dummies beside XRDP and XRDN were drawn at a fixed 10.25 um. They now take
 the size of XRDP from the schematic, so they follow the load resistors.
+
+**Output offset from the hold clock.** The extracted core had a differential output offset of +9.1
+mV at code 16 at tt, where the schematic has -0.2 mV. With the resamp_trim deck at level 0 the held
+output was +325.820 mV at a residue of +40 mV and -307.601 mV at -40 mV, a slope of 7.918
+(build/h_offset/base, extracted layout before the fix). HOLD coupled 1.21 fF to GP and 0.60 fF to
+GN, so its fall, just as the gates are left floating, moved GP about 1 mV further than GN. In the
+channel above the hold row the HOLD track lay 0.25 um from the GP track over 2.8 um while GN was
+three tracks away, and HOLD's Metal4 column ran 0.21 um left of the axis past XMEQ. With GP-HOLD set
+to the GN value in a copy of the extracted netlist the offset was +0.04 mV (build/h_offset/e_hold).
+The other pairs differ by more (SP/SN 5.6 fF, VSHP/VSHN 3.6 fF, BOTP/BOTN 2.7 fF), but with every
+coupling of GP made equal to that of GN the offset was -0.13 mV (build/h_offset/e_gsym): the taps
+drive the plates again, and the other nets hold no charge. HOLD's column now runs on the axis and
+its track lies between those of GP and GN, which gives 1.20 fF and 1.19 fF. The 0.016 fF left most
+likely comes from XMEQ, the one device that is not drawn twice. On the extracted layout the held
+output is now +316.690 mV and -316.109 mV, a slope of 7.911 and an offset of +0.29 mV
+(build/h_offset/after, on the extraction of build/h_offset/run1). The whole resamp_trim bench on the
+extracted layout before and after (build/h_offset/run0 and run1) gives an offset at code 16 of 9.30
+mV and 0.48 mV, gains at codes 0, 16 and 31 of 7.475, 7.919 and 8.174 before and 7.467, 7.911 and
+8.167 after, and the same settled fraction (0.99759, 0.99758), time constant (1.27 ns) and charge
+left on the gates (8.2 ppm). Alpha from the +40 mV run fell from 0.838 to 0.814, since it had
+carried the offset too.
+
+**Gain at slow.** The offset had also been read as gain, and had hidden a shortfall at slow. With
+the gain taken as a slope, the best code at slow is 31 at 7.873, below the 7.968 of residue_gain,
+and the layout before the fix gives 7.882 on the same search (build/h_offset/run0_slow), so the
+shortfall does not come from the move of HOLD. In a trial on a copy of the schematic, with XRDP and
+XRDN at 10.1 um instead of 9.8 um, the row was met at slow (7.994 at code 30) and at tt (7.989 at
+code 13), while 10 um still missed at slow with 7.963 (build/h_offset/rd101_slow, rd101_tt and
+rd10_slow). XRDP and XRDN are now 10.1 um long. ``signoff run signoff/resamp.toml`` on the
+extracted layout then gives residue_gain 7.989 at code 13 at tt, 7.994 at code 30 at slow and
+7.986 at code 6 at fast, with an output offset of 0.29 mV to 0.59 mV at the chosen code, and ends
+in SIGNOFF PASS. At slow the code lies two steps from the end of the trim's range.
 
 Not run
 -------

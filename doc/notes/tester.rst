@@ -86,14 +86,36 @@ crossing lies near 3.2 mV at the input rather than at 31.25 mV / 8, and the brac
 widened five times before the first decision below it. The conversions cost 25.7 and 26.1
 CPU-minutes at tt and slow, about 150 s each.
 
+Fourth run, at tt with the trapezoidal settings of adc_levels and chgtol = 0.1 pC, the held value
+read 0.2 ns ahead of the strobe, and seeds from comparator 7's preamplifier (the bench's command run
+by hand with the header and extracted netlist of an adc_levels run at tt, budget raised to 30
+conversions). A conversion cost 42 s of CPU, and the 30 took 20.95 CPU-minutes. The first
+second-decision crossing closed after 9 conversions, at a held value of 30.3 mV, and the first
+first-decision crossing after 10 more, at 28.2 mV. With the reference swapped, the second decision
+trips near -27.3 mV, and 11 conversions left it 11 uV wide, so the run ended without a code. Three
+things cost conversions:
+
+* The held value scatters by some tens of microvolts from one conversion to the next at nearly the
+  same input, while the decisions stay in order of the input. A narrow bracket is therefore halved
+  in the input. Read on the strobe edge, as before, the held value jumped by up to 1.2 mV, because
+  the latch kicks VSH there and the reading depended on where the time steps fell.
+* The preamplifier output at the trip is not zero, and it differs with the decision and the
+  reference polarity (+6.1 mV and +2.5 mV for the second and first decisions, about -5 mV for the
+  second with the reference swapped). The tester learns it for each of the four cases from their
+  first crossing, which is a plain bisection of about nine conversions, and later codes then close
+  in two to four.
+* The two decisions trip 2.1 mV apart in held volts, so one does not seed the other.
+
+On a behavioural core with these properties (tests/test_trim_testmode.py) the whole search finds
+the best code, or its neighbour, in 55 to 65 conversions, about three times what 20 CPU-minutes buy.
+
 Cost
 ----
 
-A conversion of the whole core takes about 150 s of CPU with resamp extracted, so the 20
-CPU-minutes a corner that the tester may take buy about eight conversions. The tester stops after
-eight (``MAX_CONVERSIONS`` and ``MAX_TRIES``), prints how many it ran and its CPU time, and gives
-the row no figure. Even with the bracket seeded well, the search needs about 23 conversions: about
-four for each first-decision crossing, two for each second-decision crossing at three codes, and
-three normal conversions for the reference. That is about three times the budget, so the tester
-also waits on a cheaper core (fewer devices in tapsel, clkgen and the comparators, which hold most
-of the 2000 transistors) and on a seed that takes the amplifier's offset from the first conversion.
+A conversion of the whole core takes about 42 s of CPU with resamp extracted and the settings of
+adc_levels, so the 20 CPU-minutes a corner that the tester may take buy about 25 conversions. The
+tester stops after 25 (``MAX_CONVERSIONS``) and after 12 on one crossing (``MAX_TRIES``), prints
+how many it ran and its CPU time, and gives the row no figure. The search needs two to three times
+that, so trim_testmode stays open. It waits on a cheaper core (fewer devices in tapsel, clkgen and
+the comparators, which hold most of the 2600 transistors) and on a comparator whose two decisions
+trip at the same point.

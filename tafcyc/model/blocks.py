@@ -39,7 +39,8 @@ def sh_holds(header, netlist, folder):
 
 
 def residue(header, netlist, folder, process, codes):
-    """Residue gain at each code, the gate's leftover and the coupling factor, from resamp_trim's deck."""
+    """Residue gain and output offset at each code, the gate's leftover and the coupling factor,
+    from resamp_trim's deck."""
     strobe, taps = resamp_trim.window(process)
     template = resamp_trim.probe_deck((BENCHES / "resamp_trim.sp").read_text(), Path(netlist).read_text())
     runs, params = {}, {}
@@ -50,27 +51,30 @@ def residue(header, netlist, folder, process, codes):
         params[name] = values
         runs[name] = spice.run(resamp_trim.deck(template, header, netlist, values), name,
                                Path(folder) / "resamp")
-    gains = {code: resamp_trim.run_gain(runs[f"code{code:02d}"]) for code in codes}
+    found = resamp_trim.gains_of(runs, codes)
+    gains = {code: gain for code, (gain, _) in found.items()}
+    offsets = {code: offset for code, (_, offset) in found.items()}
     leftovers = []
     for name, figures in runs.items():
         gate, = resamp_trim.require(figures, ["gate_release"])
         leftovers.append(resamp_trim.leftover_ppm(gate, resamp_trim.step_of(params[name])) * 1e-6)
     nominal = runs[f"code{codes[0]:02d}"]
-    return gains, statistics.mean(leftovers), resamp_trim.coupling_factor(nominal)
+    return gains, offsets, statistics.mean(leftovers), resamp_trim.coupling_factor(nominal)
 
 
 def trimmed_residue(header, netlist, folder, process):
     """The code of least gain error and the residue figures, from a few codes rather than all 32."""
-    leftovers, alphas = [], []
+    leftovers, alphas, offsets = [], [], {}
 
     def gains_for(codes):
-        found, leftover, alpha = residue(header, netlist, folder, process, codes)
+        found, offset, leftover, alpha = residue(header, netlist, folder, process, codes)
+        offsets.update(offset)
         leftovers.append(leftover)
         alphas.append(alpha)
         return found
 
     code, gains = resamp_trim.search_best(gains_for)
-    return code, gains, statistics.mean(leftovers), alphas[0]
+    return code, gains, offsets[code], statistics.mean(leftovers), alphas[0]
 
 
 def comparator_offsets(header, netlist, folder, indices=(7, 13)):
