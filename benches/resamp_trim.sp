@@ -122,11 +122,8 @@ xcin idlen vcmi cap_cmim w=18.3u l=18.3u
 + @n.xdut.xmtp.nsg13_lv_pmos[vds] @n.xdut.xmtp.nsg13_lv_pmos[vdss]
 + @n.xdut.xmip.nsg13_lv_pmos[vds] @n.xdut.xmip.nsg13_lv_pmos[vdss]
 + @n.xdut.xmcp.nsg13_lv_pmos[vds] @n.xdut.xmcp.nsg13_lv_pmos[vdss]
-* Gmin stepping fails on this circuit and source stepping finds the operating point, so the
-* run goes to source stepping at once. A 100 ps step limit moves the gain by 4 ppm and the
-* settled fraction by 1.4e-4 from a 25 ps limit, at code 16 at tt on the extracted netlist, and
-* takes 40 % less time (doc/notes/resamp.rst).
-.option gminsteps=0
+* A 100 ps step limit moves the gain by 4 ppm and the settled fraction by 1.4e-4 from a 25 ps
+* limit, at code 16 at tt on the extracted netlist, and takes a third less time.
 .tran 10p {tstop} 0 100p
 
 * gate and plates at release, against the S/H output

@@ -26,11 +26,11 @@ RESOLUTION = {1: 15e-6, 2: 3e-6}
 # another crossing, and from the ideal threshold at the start
 PRIOR_WIDTH = {1: 60e-6, 2: 60e-6}
 FIRST_WIDTH = 1e-3
-# Conversions allowed for one crossing and for the whole search, reference included. The search
-# gets 20 CPU-minutes a corner, and a conversion of the core with resamp extracted takes about
-# 50 s of CPU with gear.
+# Conversions allowed for one crossing and for the whole search, reference included. A conversion
+# of the core with resamp extracted takes about 50 s of CPU under a full CI load, so 18 of them stay
+# within the search's 20 CPU-minutes a corner and keep CI within its own budget.
 MAX_TRIES = 12
-MAX_CONVERSIONS = 22
+MAX_CONVERSIONS = 18
 # Normal conversions for the reference: vin = 90.5 mV gives d1 = 1 with r1 = +28 mV, then
 # 8 r1 = 224 mV gives d2 = 4 with r2 = -26 mV, two residues of opposite sign at one code.
 REFERENCE_INPUT = 0.0905

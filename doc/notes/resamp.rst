@@ -362,13 +362,12 @@ The offset came from the hold clock's wiring (doc/notes/resamp_layout.rst), and 
 it is +0.3 mV. Read as a slope, the gain at slow reached only 7.873 at code 31, so the load
 resistors went from 9.8 um to 10.1 um.
 
-**Simulation cost.** Gmin stepping fails on every run of the deck and source stepping then finds
-the operating point, so the deck skips straight to source stepping (``gminsteps=0``), which gives
-the same operating point and figures. The step limit is 100 ps rather than 25 ps. At code 16 at tt
-on the extracted netlist this moved the gain by 4 ppm, alpha by 1e-5 and the settled fraction by
-1.4e-4, and cut a run from 14.7 s to 8.7 s of CPU. The whole bench at tt (``signoff sim
-signoff/tafcyc.toml resamp_trim --corner tt``, still with one run a code) took 303 s of CPU instead
-of 840 s, with the same figures to the digits printed.
+**Simulation cost.** The step limit is 100 ps rather than 25 ps. At code 16 at tt on the
+extracted netlist this moved the gain by 4 ppm, alpha by 1e-5 and the settled fraction by 1.4e-4,
+and cut a run by about a third. We also tried skipping gmin stepping (``gminsteps=0``), which fails
+at tt and fast before source stepping finds the operating point. That saved 2 s a run there, but at
+slow source stepping fails as well, and 71 of the 73 runs of the CI run fell back to a transient
+operating point, at 22 s a run instead of 6 s, so gmin stepping stays.
 
 Not run yet
 -----------
