@@ -129,9 +129,41 @@ kOhm unit gives 2.88 nV/sqrt(Hz) against 2.94 nV/sqrt(Hz) from 4kTR.
 Results
 -------
 
-Extracted core
-~~~~~~~~~~~~~~
+Extracted core, gain as a slope
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+These come from the CI run of this revision (resamp_trim in signoff/tafcyc.toml, extracted core,
+hold clock on the axis, 10.1 um loads, two runs a code).
+
+===============================  =======  =======  =======
+Figure                           tt       slow     fast
+===============================  =======  =======  =======
+gain at the chosen code          7.989    7.995    7.986
+chosen code                      13       30       6
+gain at code 16 (untrimmed, %)   +0.70    -2.92    +3.04
+output offset at code 16 (mV)    0.49     0.30     0.61
+gain at code 0                   7.605    7.346    7.781
+gain at code 31                  8.315    8.009    8.508
+smallest step (%)                0.172    0.167    0.171
+largest step (%)                 0.481    0.464    0.483
+alpha                            0.814    0.829    0.796
+settled at the phase edge        0.99746  0.99783  0.99740
+output time constant (ns)        1.29     1.53     1.11
+gate leftover, worst run (ppm)   8.2      5.8      12.1
+bootstrapped Vgs, peak (V)       1.00     0.90     1.09
+stack headroom, worst (mV)       -198     -165     -237
+power (mW)                       2.76     1.98     3.74
+start-up after the ramp (us)     1.01     1.73     0.58
+===============================  =======  =======  =======
+
+The slow corner's best code is 30 of 31, so the trim has no room left there, and the passive
+crossings (ss with bcs, ff with wcs) have not been run with this revision.
+
+Extracted core, gain from one residue
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures came before the hold clock was moved and the loads lengthened, and their gains count
+an output offset of about 9 mV as gain (see the gain read from one residue under Problems met).
 The layout is described in doc/notes/resamp_layout.rst. The extracted figures come from ``signoff
 sim signoff/resamp.toml resamp_trim --corner CORNER --out build/h_layout/v2_CORNER -j 1``, and the
 schematic ones from the same command with ``--schematic --out build/h_layout/s2_CORNER``. Both are

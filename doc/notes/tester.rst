@@ -106,16 +106,22 @@ things cost conversions:
   in two to four.
 * The two decisions trip 2.1 mV apart in held volts, so one does not seed the other.
 
+In the CI run of this revision (resamp with the hold clock mended and 10.1 um loads, 18
+conversions) the second-decision crossing at code 16 closed after 8 or 9 conversions at every
+corner, near 3.76 mV, 3.96 mV and 3.62 mV of input at tt, slow and fast, and the first-decision
+crossing was still open when the budget ran out. The runs took 17.2, 17.6 and 17.8 CPU-minutes.
+
 On a behavioural core with these properties (tests/test_trim_testmode.py) the whole search finds
 the best code, or its neighbour, in 55 to 65 conversions, about three times what 20 CPU-minutes buy.
 
 Cost
 ----
 
-A conversion of the whole core takes about 42 s of CPU with resamp extracted and the settings of
-adc_levels, so the 20 CPU-minutes a corner that the tester may take buy about 25 conversions. The
-tester stops after 25 (``MAX_CONVERSIONS``) and after 12 on one crossing (``MAX_TRIES``), prints
-how many it ran and its CPU time, and gives the row no figure. The search needs two to three times
-that, so trim_testmode stays open. It waits on a cheaper core (fewer devices in tapsel, clkgen and
-the comparators, which hold most of the 2600 transistors) and on a comparator whose two decisions
-trip at the same point.
+A conversion of the whole core takes about 50 s of CPU under a full CI load with resamp extracted
+and the settings of adc_levels (gear and chgtol = 0.1 pC), so 18 conversions and the operating point
+stay within the 20 CPU-minutes a corner and keep CI within its own budget. The tester stops after
+18 (``MAX_CONVERSIONS``) and after 12 on one crossing (``MAX_TRIES``), prints how many it ran and
+its CPU time, and gives the row no figure. The search needs about three times that, so
+trim_testmode stays open. It waits on a cheaper core (fewer devices in tapsel, clkgen and the
+comparators, which hold most of the 2600 transistors) and on a comparator whose two decisions trip
+at the same point.

@@ -110,37 +110,38 @@ not judged; the logic rows have no process corner and stand in the tt column.
 | sh_settling (mV) | at most 1 | 0.086 | 0.074 | 0.038 | CI, sh_step | met |
 | sh_loop_stability (deg) | at least 60 | 69.3 | 71.9 | 64.1 | CI, sh_loop | met |
 | sh_cm_stability (deg) | at least 45 | 51.6 | 55.3 | 49.9 | CI, sh_cm_loop | met |
-| residue_gain (chosen code) | 7.968 to 8.032 | 8.009 (10) | 7.996 (26) | 7.995 (2) | CI, resamp_trim, extracted resamp | met |
-| resamp_cm_stability (deg) | at least 45 | 84.0 | 88.3 | 77.0 | CI, resamp_cm_loop, extracted resamp | met |
+| residue_gain (chosen code) | 7.968 to 8.032 | 7.989 (13) | 7.995 (30) | 7.986 (6) | CI, resamp_trim, extracted resamp | met |
+| resamp_cm_stability (deg) | at least 45 | 83.9 | 88.1 | 76.8 | CI, resamp_cm_loop, extracted resamp | met |
 | comparator_offset, sigma of 30 samples (mV) | at most 6 | 3.31 | 3.01 | 4.50 | CI at tt; slow and fast from comp_offset in build/h_dec2/off2_CORNER | met |
 | bias_startup (us) | at most 5 | 0.912 | 0.915 | 0.908 | CI, bias_startup | met |
-| convert_typical (LSB) | at most 2 | 2 | - | - | CI, adc_levels | met |
-| convert_corners (LSB) | at most 2 | 2 | 2 | 2 | CI, adc_levels | met |
+| convert_typical (LSB) | at most 2 | 1 | - | - | CI, adc_levels | met |
+| convert_corners (LSB) | at most 2 | 1 | 1 | 1 | CI, adc_levels | met |
 | power (mW) | at most 8 | 4.94 | - | - | CI, adc_levels | met |
 | trim_testmode (steps) | at most 1 | no code | no code | no code | CI, trim_testmode | open |
-| sndr (dB) | at least 50 | - | 52.77 | - | CI, model_sndr, model with slow-corner parameters | met |
-| model_agreement (LSB rms) | at most 0.5 | 0.75 | 0.90 | 1.03 | CI, adc_levels, model against transistors | open |
+| sndr (dB) | at least 50 | - | 52.79 | - | CI, model_sndr, model with slow-corner parameters | met |
+| model_agreement (LSB rms) | at most 0.5 | 0.25 | 0.71 | 0.00 | CI, adc_levels, model against transistors | open (missed at slow) |
 | logic_bench (failures) | 0 | 0 | - | - | CI, logic_sim, Icarus | met |
 | logic_bench_coverage (conversions) | at least 1000 | 1500 | - | - | CI, logic_sim | met |
 | logic_reset (unknown outputs) | 0 | 0 | - | - | CI, logic_sim | met |
 | logic_setup_slack (ns) | at least 0 | 5.40 | - | - | CI, logic_flow, routed sequencer | met |
 | logic_hold_slack (ns) | at least 0 | 0.062 | - | - | CI, logic_flow | met |
 | logic_route (violations) | 0 | 0 | - | - | CI, logic_flow | met |
-| sndr_stretch (dB) | at least 53 | - | 52.77 | - | as sndr | missed, printed only |
+| sndr_stretch (dB) | at least 53 | - | 52.79 | - | as sndr | missed, printed only |
 | convert_12m5, stretch (LSB) | at most 2 | 1 | - | - | CI, adc_levels at 50 MHz | met, printed only |
 | overrange, project row (LSB) | 0 | 0 | - | - | CI, adc_overrange | met |
 
 Power at slow and fast, which the specification does not bound, was 3.33 mW and 7.15 mW in the
-adc_levels runs in build/lead/lv_CORNER. The crossings beyond the three corners are in
-doc/runs/crossings.rst; residue_gain misses at both passive crossings (7.381 at ss with bcs
-passives, 8.258 at ff with wcs passives), and STB lands 0.02 ns late at ss, 1.08 V, 70 C.
+same CI run. The crossings beyond the three corners are in doc/runs/crossings.rst. They were run
+before the residue gain was read as a slope and the load resistors lengthened; residue_gain then
+missed at both passive crossings (7.381 at ss with bcs passives, 8.258 at ff with wcs passives), and
+STB landed 0.02 ns late at ss, 1.08 V, 70 C.
 
-The sixteen levels convert within 2 LSB at every corner. The codes spread slightly away from
+The sixteen levels convert within 1 LSB at every corner. The codes spread slightly away from
 mid-scale, because the benches feed the reference through 5 Ohm a pin and the 2.28 kOhm ladder then
-spans 0.44 % less than VREFP - VREFN, and they sit about one code high. The model has the first
-effect (its ladder deck has the same source resistance) but not the second, which is what keeps
-model_agreement open. In test mode the second held value carries about +6 mV at zero input, so part
-of that offset is the residue amplifier's own.
+spans 0.44 % less than VREFP - VREFN. The model has that effect (its ladder deck has the same source
+resistance) and resamp's output offset, and agrees with the transistors at tt and fast. At slow it
+reads six of the middle levels one code further from mid-scale than the transistors, which keeps
+model_agreement open there.
 
 ## Plots
 
@@ -207,28 +208,26 @@ simulation the decisions carry no noise, so one decision at each input is enough
 hold noise alone is about 0.27 mV rms (an estimate from .noise at slow), far more than these
 brackets, so each crossing is the input at which the bit reads 1 in half of repeated conversions.
 
-As an example we take the gains that resamp_trim gives at tt on the schematic
-(build/h_sheet/trim_tt), as if the test mode had measured them exactly. Code 16 gives G = 7.860, so
+As an example we take the gains that resamp_trim gave at tt on the schematic of an earlier revision
+(build/h_sheet/trim_tt, 9.8 um loads), as if the test mode had measured them exactly. Code 16 gives G = 7.860, so
 step 7 predicts 16 + round(0.140 / 0.0236) = 22, where G = 7.971. The slope is 0.0186 a code, and
 step 8 moves to 22 + round(1.54) = 24, where G = 8.004. The next slope, 0.0165, keeps the code at
 24, so the search stops. The neighbour toward 8 is code 23 with G = 7.988, which is further from 8,
 and code 24 is kept. Four codes were measured, and 24 is also the best of all 32.
 
 The search arithmetic is tafcyc/trim_tester.py, with tests at 0.2 % and 0.4 % steps and at gains of
-7.68 and 8.32. The tester on the whole core is tafcyc/trim_testmode.py. Its first run at tt found
-the second-decision crossing but could not bracket the first one, because comparator 7 then
-remembered its previous decision by about 1 mV (doc/notes/tester.rst). The comparator has since been
-reworked, and its memory now moves its trip point by at most 5 uV from the steady one at every
-corner, against the 20 uV that the tester needs (doc/runs/decision.rst). In the CI run of this
-revision the tester spent its whole budget of conversions on the first crossing, because the
-residue amplifier's output offset of about 6 mV put that crossing near 3.2 mV at the input, away
-from its seed, so the trim_testmode row has no figure (doc/notes/tester.rst).
+7.68 and 8.32. The tester on the whole core is tafcyc/trim_testmode.py. It seeds each bracket from
+the held values and from comparator 7's preamplifier, but only decisions bound a crossing. In the
+CI run of this revision it closed the second-decision crossing at code 16 at every corner and ran
+out of its 18 conversions on the first-decision crossing, so the trim_testmode row has no figure.
+Comparator 7's two decisions trip about 2 mV apart, and each decision and reference polarity needs
+its own bisection, so the whole search needs about three times the budget (doc/notes/tester.rst).
 
 ## Open items
 
 The rows still open, and the reasons, are listed in signoff/pending, which `make check` prints.
 trim_testmode has no figure, because the tester stops at its budget of conversions before it has a
-code, and model_agreement misses at every corner. Some block budgets of the plan are still missed,
-and the design notes of each block give them with their attempts: the S/H hold noise and its held
-value at fast, resamp's output time constant at slow, trim step size, untrimmed gain at fast and
-stack headroom at 1.08 V, and the tap settling and decoder delay of the decision path.
+code, and model_agreement misses at slow. Some block budgets of the plan are still missed, and the
+design notes of each block give them with their attempts: the S/H hold noise and its held value at
+fast, resamp's output time constant at slow, trim step size and stack headroom at 1.08 V, and the
+tap settling and decoder delay of the decision path.
