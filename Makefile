@@ -29,7 +29,7 @@ build/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 # judged at 10 MS/s.
 levels: all
 	@rm -rf build/levels
-	@echo "Converting sixteen levels at tt, 10 MS/s (about 20 minutes); log in build/levels.log"
+	@echo "Converting sixteen levels at tt, 10 MS/s (about 10 minutes); log in build/levels.log"
 	@signoff sim $(CONFIG) adc_levels --corner tt --at fclk=40e6 --out build/levels -j 1 \
 	    > build/levels.log 2>&1 || true
 	@$(PYTHON) -m tafcyc.adc_levels table build/levels/spec/adc_levels \
