@@ -1,4 +1,5 @@
 # tafcyc build and runs
+.SECONDEXPANSION:
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/tafcyc.toml
@@ -6,7 +7,7 @@ CONFIG = signoff/tafcyc.toml
 # long run at once and keep the cores busy to the end.
 JOBS ?= 16
 
-.PHONY: all levels test check comp-offset-slow comp-memory comp-kick tapsel-bubbles clkgen-corners crossings plots clean
+.PHONY: all levels test check comp-offset-slow comp-memory comp-kick tapsel-bubbles clkgen-corners crossings supply-crossings plots clean
 
 all: build/sequencer.vvp build/python-packages build/gds/resamp.gds
 
@@ -63,6 +64,27 @@ CROSSINGS = slow_hot fast_hot_low fast_cold slow_bcs fast_wcs
 CROSSING_BENCHES = sh_step sh_loop sh_cm_loop resamp_cm_loop comp_offset bias_startup clkgen_timing
 CROSSING_LOGS = $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log)) \
 	build/crossings/slow_bcs/resamp_trim.log build/crossings/fast_wcs/resamp_trim.log
+
+# The residue gain at every supply and temperature crossing of the three processes, and the whole
+# converter at fast and hot at 1.08 V with inputs near full scale (about 5 CPU-hours)
+SUPPLY_CROSSINGS = typical_low_cold typical_low_hot typical_high_cold typical_high_hot slow_hot \
+	slow_high_cold slow_high_hot fast_low_cold fast_hot_low fast_cold
+SUPPLY_LOGS = $(foreach corner,$(SUPPLY_CROSSINGS),build/crossings/$(corner)/resamp_trim.log) \
+	build/crossings/fast_hot_low/adc_levels.log build/crossings/fast_hot_low/adc_edges.log \
+	build/crossings/tt/adc_edges.log
+
+# The converter runs with the trim code that resamp_trim chose at the same corner.
+build/crossings/fast_hot_low/adc_levels.log build/crossings/fast_hot_low/adc_edges.log \
+build/crossings/tt/adc_edges.log: build/crossings/%.log: build/crossings/$$(dir %)resamp_trim.log
+	@code=$$(grep -o 'code=[0-9]*' $< | head -n 1 | cut -d= -f2); \
+	test -n "$$code" || { echo "$<: no trim code" > $@; exit 0; }; \
+	signoff sim signoff/crossings/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
+	    --at trim=$$code --out build/crossings/$* -j 1 > $@ 2>&1 || true
+
+supply-crossings: all $(SUPPLY_LOGS)
+	@for log in $(SUPPLY_LOGS); do \
+	    grep -q '^row ' $$log && grep '^row ' $$log | sed "s#^#$$log: #" || echo "$$log: no row, see the log"; \
+	done
 
 crossings: all $(CROSSING_LOGS)
 	@for log in $(CROSSING_LOGS); do \

@@ -18,7 +18,7 @@ let ibias = @n.xlo.nsg13_lv_nmos[ids]
 let count = length(time)
 let supply = v(vdda)[count - 1]
 let vmid = v(vcmi) / supply
-let outside = (ibias lt 6e-6) or (ibias gt 20e-6) or (vmid lt 0.225) or (vmid gt 0.275)
+let outside = (ibias lt 6e-6) or (ibias gt 20e-6) or (vmid lt 0.1875) or (vmid gt 0.229)
 let steps = vector(count)
 let last_out = vecmax(outside * steps)
 if last_out lt count - 1

@@ -9,7 +9,7 @@ xib1 ibref ibref vbias vbias sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16
 xib2 ibn ibref vbias vbias sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 vcmr_src vcmr_s 0 0.50625
 rcmr vcmr_s vcmr 600
-vcmi_src vcmi_s 0 0.3
+vcmi_src vcmi_s 0 0.25
 rcmi vcmi_s vcmi 300
 
 * S/H output at its common mode, 14 comparator gates and wire

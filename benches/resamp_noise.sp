@@ -10,7 +10,7 @@ xib1 ibref ibref vdda vdda sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.6
 xib2 ibn ibref vdda vdda sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 vcmrs vcmrs 0 0.50625
 rcmr vcmrs vcmr 600
-vcmis vcmis 0 0.3
+vcmis vcmis 0 0.25
 rcmi vcmis vcmi 300
 vshs vshs 0 0.6
 rshp vshs vshp 100

@@ -28,7 +28,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vcmrs vcmrs 0 0.50625
 rcmr vcmrs vcmr 600
-vcmis vcmis 0 0.3
+vcmis vcmis 0 0.25
 rcmi vcmis vcmi 300
 
 * IBN from a PMOS mirror as in the bias cell, on its own supply so it stays out of the power

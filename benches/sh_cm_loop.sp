@@ -10,7 +10,7 @@ rcm vcm_s vcm 700
 vin_src vin_s 0 0.6
 rinp vin_s vinp 50
 rinn vin_s vinn 50
-vres_src res_s 0 0.5
+vres_src res_s 0 0.4
 rresp res_s resp 2k
 rresn res_s resn 2k
 
@@ -29,7 +29,7 @@ xop platep platen vshp vshn vcm ibn vdda 0 sh_opamp
 
 * Plate bias
 * The plates float in hold, so 1 GH inductors set their DC at the hold common mode, VCMI in the
-* input hold and 0.1 V above it in the residue hold. A large resistor does not do, because the
+* input hold and 0.2 V above it in the residue hold. A large resistor does not do, because the
 * input pair's gate current (about 40 pA) moves the plates by tens of mV through 1 GOhm. The
 * sources also close a DC-only differential loop that keeps the outputs balanced, because the
 * operating point does not converge with the op-amp open at DC.
@@ -90,7 +90,7 @@ ac dec 40 10k 10g
 alter cheldp = 1
 alter cheldn = 1
 ac dec 40 10k 10g
-alter vshift dc = 0.1
+alter vshift dc = 0.2
 alter cheldp = 1e-18
 alter cheldn = 1e-18
 ac dec 40 10k 10g

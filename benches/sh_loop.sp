@@ -9,7 +9,7 @@ rcm vcm_s vcm 700
 vin_src vin_s 0 0.6
 rinp vin_s vinp 50
 rinn vin_s vinn 50
-vres_src res_s 0 0.5
+vres_src res_s 0 0.4
 rresp res_s resp 2k
 rresn res_s resn 2k
 
@@ -30,7 +30,7 @@ xop gatep gaten vshp vshn vcm ibn vdda 0 sh_opamp
 
 * Plate bias
 * The plates float in hold, so 1 GH inductors set their DC at the hold common mode, VCMI in the
-* input hold and 0.1 V above it in the residue hold. A large resistor does not do, because the
+* input hold and 0.2 V above it in the residue hold. A large resistor does not do, because the
 * input pair's gate current (about 40 pA) moves the plates by tens of mV through 1 GOhm. The
 * sources also close a DC-only differential loop that holds the outputs balanced, because the
 * operating point does not converge with the op-amp open at DC.
@@ -99,11 +99,11 @@ cktc ktc 0 0.5p
 .control
 save v(platep) v(platen) v(gatep) v(gaten) v(repp) v(repn) v(repip) v(repin)
 
-* Open-loop gain of the replica in the input hold (shift 0) and the residue hold (shift 0.1)
+* Open-loop gain of the replica in the input hold (shift 0) and the residue hold (shift 0.2)
 * The gain is the slope of the DC transfer where the outputs are balanced and where they are
 * -0.25 V and +0.25 V a side. Each sweep starts at the balance point and walks out, because a
 * sweep that starts with the outputs against the rails can stay there.
-foreach shift 0 0.1
+foreach shift 0 0.2
   reset
   alter vshift dc = $shift
   dc vdiff 0 0.4m 0.5u
@@ -134,7 +134,7 @@ alter vshift dc = 0
 ac dec 40 10k 10g
 set input_loop = $curplot
 reset
-alter vshift dc = 0.1
+alter vshift dc = 0.2
 ac dec 40 10k 10g
 set residue_loop = $curplot
 foreach case $input_loop $residue_loop

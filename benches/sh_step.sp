@@ -17,15 +17,15 @@ vcm_src vcm_s 0 0.6
 rcm vcm_s vcm 700
 
 * Input -0.5 V and residue +0.5 V, differential
-* The residue moves to mid-level (0.5 V a side) early in P2, after pair B has taken it, so pair A
-* samples it there and the residue switch is seen at 0.25 V, 0.5 V and 0.75 V.
+* resamp's outputs sit at 0.4 V. The residue moves to mid-level early in P2, after pair B has
+* taken it, so pair A samples it there and the residue switch is seen at 0.15 V, 0.4 V and 0.65 V.
 vinp_src vinp_s 0 {0.6 + vin_diff/2}
 rinp vinp_s vinp 50
 vinn_src vinn_s 0 {0.6 - vin_diff/2}
 rinn vinn_s vinn 50
-vresp_src resp_s 0 pwl(0 {0.5 + res_diff/2} {tp2+2n} {0.5 + res_diff/2} {tp2+2n+edge} 0.5)
+vresp_src resp_s 0 pwl(0 {0.4 + res_diff/2} {tp2+2n} {0.4 + res_diff/2} {tp2+2n+edge} 0.4)
 rresp resp_s resp 2k
-vresn_src resn_s 0 pwl(0 {0.5 - res_diff/2} {tp2+2n} {0.5 - res_diff/2} {tp2+2n+edge} 0.5)
+vresn_src resn_s 0 pwl(0 {0.4 - res_diff/2} {tp2+2n} {0.4 - res_diff/2} {tp2+2n+edge} 0.4)
 rresn resn_s resn 2k
 
 * Controls
@@ -137,20 +137,20 @@ meas tran gin_p find @n.xcaps.xsavp.nsg13_lv_nmos[gds] at=24n
 meas tran gin_n find @n.xcaps.xsavn.nsg13_lv_nmos[gds] at=24n
 let input_switch_ohm = max(1/gin_p, 1/gin_n)
 
-* Residue switch at 0.75 V and 0.25 V (pair B, end of P1) and 0.5 V (pair A, late in P2)
+* Residue switch at 0.65 V and 0.15 V (pair B, end of P1) and 0.4 V (pair A, late in P2)
 * The time constant takes 0.55 pF, the pair capacitor with its bottom plate at the wcs corner.
 * The path adds the VCMI switch on the right plate, which the differential current also crosses.
-meas tran gres_075 find @n.xcaps.xsbrp.nsg13_lv_nmos[gds] at=49n
-meas tran gres_025 find @n.xcaps.xsbrn.nsg13_lv_nmos[gds] at=49n
-meas tran gres_050 find @n.xcaps.xsarp.nsg13_lv_nmos[gds] at=100n
+meas tran gres_high find @n.xcaps.xsbrp.nsg13_lv_nmos[gds] at=49n
+meas tran gres_low find @n.xcaps.xsbrn.nsg13_lv_nmos[gds] at=49n
+meas tran gres_mid find @n.xcaps.xsarp.nsg13_lv_nmos[gds] at=100n
 meas tran gse_b find @n.xcaps.xsebp.nsg13_lv_nmos[gds] at=49n
 meas tran gse_a find @n.xcaps.xseap.nsg13_lv_nmos[gds] at=100n
-let res_switch_ohm_025 = 1/gres_025
-let res_switch_ohm_050 = 1/gres_050
-let res_switch_ohm_075 = 1/gres_075
-let res_switch_ohm = max(max(res_switch_ohm_025, res_switch_ohm_050), res_switch_ohm_075)
+let res_switch_ohm_low = 1/gres_low
+let res_switch_ohm_mid = 1/gres_mid
+let res_switch_ohm_high = 1/gres_high
+let res_switch_ohm = max(max(res_switch_ohm_low, res_switch_ohm_mid), res_switch_ohm_high)
 let res_tau_ns = 0.55e-3*res_switch_ohm
-let res_path_tau_ns = 0.55e-3*max(res_switch_ohm + 1/gse_b, res_switch_ohm_050 + 1/gse_a)
+let res_path_tau_ns = 0.55e-3*max(res_switch_ohm + 1/gse_b, res_switch_ohm_mid + 1/gse_a)
 
 * Bootstrapped gate: Vgs of the 0.75 V residue switch while it is on
 let boot_vgs = v(xcaps.gbrp) - v(resp)
@@ -159,7 +159,7 @@ meas tran boot_vgs_v find boot_vgs at=49n
 print cm_p1_min cm_p1_max cm_p2_min cm_p2_max cm_error_mv p1_error_mv p2_error_mv settle_error_mv
 print p1_final p2_final p1_held_mv p2_held_mv held_error_mv held_error_pct
 print tail_margin_p0_mv tail_margin_hold_mv opamp_ua opamp_mw
-print input_track_error_mv input_switch_ohm res_switch_ohm_025 res_switch_ohm_050 res_switch_ohm_075
+print input_track_error_mv input_switch_ohm res_switch_ohm_low res_switch_ohm_mid res_switch_ohm_high
 print res_tau_ns res_path_tau_ns boot_vgs_v
 .endc
 .end

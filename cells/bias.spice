@@ -22,9 +22,9 @@ XS3 VP SU VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=
 XPO IBO VP VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XPR IBR VP VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* VCMI: quarter-supply divider, decoupled
+* VCMI: about a fifth of the supply, decoupled
 XRA VDDA VM1 VSS rppd w=0.5u l=20u b=0
 XRB VM1 VCMI VSS rppd w=0.5u l=20u b=0
-XRC VCMI VSS VSS rppd w=0.5u l=13.3u b=0
+XRC VCMI VSS VSS rppd w=0.5u l=10.5u b=0
 XCD VCMI VSS cap_cmim w=40u l=40u
 .ends bias

@@ -116,7 +116,7 @@ XCCS VCAS VSS cap_cmim w=10u l=10u
 XMTE SE PQ VDDA VDDA sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMRE DE VGCM SE SE sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMREC NLD VCAS DE DE sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMLD NLD NLD VSS VSS sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ one ninth of a load device
+XMLD NLD NLD VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ two of the load's 21 fingers
 
 * bleed bias
 XMTG SG PQ VDDA VDDA sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -193,12 +193,12 @@ XR4P30 SP TR4P VSS rppd w=2u l=2.2u b=0
 XMTS4 TR4P T4B TR4N VDDA sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
 
 * loads
-XMLP OUTP NLD VSS VSS sg13_lv_nmos w=36u l=1u ng=9 ad=7.44p as=7.44p pd=43.72u ps=43.72u  $ two thirds of the cascode current, L = 1u for output resistance
-XMLN OUTN NLD VSS VSS sg13_lv_nmos w=36u l=1u ng=9 ad=7.44p as=7.44p pd=43.72u ps=43.72u
-XMKP OUTP NCTL VSS VSS sg13_lv_nmos w=21u l=0.5u ng=7 ad=4.44p as=4.44p pd=26.96u ps=26.96u  $ the rest of the load current, under CMFB control; short, so NCTL stays fast
-XMKN OUTN NCTL VSS VSS sg13_lv_nmos w=21u l=0.5u ng=7 ad=4.44p as=4.44p pd=26.96u ps=26.96u
-XRDP OUTP OCM VSS rppd w=1u l=10.1u b=0  $ half of the differential load, about 2.7 kOhm; set on the extracted core at slow
-XRDN OUTN OCM VSS rppd w=1u l=10.1u b=0
+XMLP OUTP NLD VSS VSS sg13_lv_nmos w=84u l=1u ng=21 ad=15.2p as=16.4p pd=92.2u ps=100.8u  $ wide, so it stays saturated with the output at 0.15 V
+XMLN OUTN NLD VSS VSS sg13_lv_nmos w=84u l=1u ng=21 ad=15.2p as=16.4p pd=92.2u ps=100.8u
+XMKP OUTP NCTL VSS VSS sg13_lv_nmos w=42u l=0.5u ng=14 ad=7.98p as=8.55p pd=47.32u ps=50.7u  $ the rest of the load current, under CMFB control; short, so NCTL stays fast
+XMKN OUTN NCTL VSS VSS sg13_lv_nmos w=42u l=0.5u ng=14 ad=7.98p as=8.55p pd=47.32u ps=50.7u
+XRDP OUTP OCM VSS rppd w=1u l=12.9u b=0  $ half of the differential load, about 3.4 kOhm; set on the extracted core
+XRDN OUTN OCM VSS rppd w=1u l=12.9u b=0
 
 * CMFB: OCM against VCMR
 XMF0 FT NB VSS VSS sg13_lv_nmos w=32u l=2u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
@@ -207,5 +207,13 @@ XMF2 FB VCMR FT VSS sg13_lv_nmos w=40u l=0.5u ng=4 ad=7.6p as=10.6p pd=41.52u ps
 XMF3 FA FA VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMF4 FB FB VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMF5 NCTL FA VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMF6 NCTL NCTL VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ a wide diode at the full branch current keeps NCTL fast
+XMF6 NCTL NCTL VSS VSS sg13_lv_nmos w=12u l=0.5u ng=4 ad=2.28p as=3.42p pd=13.52u ps=20.28u  $ fingers as the loads'; a wide diode keeps NCTL fast
+
+* output common-mode shift
+* Two unit currents into OCM hold the outputs about 0.1 V below VCMR, which gives the cascode
+* the headroom that a positive output needs at 1.08 V. The units run at the pair's density, as
+* the load bias does.
+XMTH SH PQ VDDA VDDA sg13_lv_pmos w=10u l=0.3u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMRH DH VGCM SH SH sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XMRHC OCM VCAS DH DH sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.55p pd=11.52u ps=15.16u
 .ends resamp

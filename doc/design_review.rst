@@ -309,3 +309,10 @@ Findings of the project's own runs
      - None yet. The tester seeds from comparator 7's preamplifier and halves narrow brackets in
        the input; the row stays open until the core is cheaper and the decisions trip together.
      - trim_testmode; tests of the search on a behavioural core; doc/notes/tester.rst
+   * - P6
+     - At 1.08 V and 70 C the cascode left triode only below +30 mV of residue, so code 31 gave
+       7.56 at tt and the converter missed by 3 LSB at ff.
+     - blocks residue_gain and convert_corners at the crossings
+     - Outputs held near 0.4 V by two unit currents into the load's centre; VCMI a fifth of the
+       supply.
+     - make supply-crossings (doc/runs/crossings.rst)

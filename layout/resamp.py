@@ -505,7 +505,7 @@ def floorplan(kit):
     nmos_drivers = [name for name in drivers if "nmos" in DEVICES[name][0]]
     pmos_drivers = [name for name in drivers if "pmos" in DEVICES[name][0]]
     bias_pmos = ["XMTQ", "XMPD", "XMPR", "XMPRC", "XMPS", "XMPSC", "XMPQ", "XMTB", "XMTE", "XMTG", "XMQ1",
-                 "XMQ2", "XMQ1C", "XMQ2C", "XMRC", "XMRCC", "XMRE", "XMREC", "XMRG", "XMRGC"]
+                 "XMQ2", "XMQ1C", "XMQ2C", "XMRC", "XMRCC", "XMRE", "XMREC", "XMRG", "XMRGC", "XMTH", "XMRH", "XMRHC"]
     bias_nmos = ["XCEQ", "XMN1", "XMN2", "XMNE", "XMND", "XMNB", "XMSU", "XMSD", "XMNC", "XMLD", "XMGD"]
     rows = [
         # switch drive, bootstraps and plate switches

@@ -17,6 +17,11 @@ HALVES = (0, 8)
 WARM_UPS = 1
 PER_DECK = 8
 DEFAULT_FCLK = 40e6
+DEFAULT_TRIM = 16
+# Inputs near both ends of full scale, where the first residue reaches 60 mV and the residue
+# amplifier's output its largest swing; each sits at its code centre.
+EDGES = [levels.code_centre(vin) for vin in (0.497, 0.4882, 0.48, 0.47, -0.47, -0.48, -0.4882, -0.497)]
+LEVEL_FUNCTION = ".func level(k) {centre(-0.499 + k*0.998/15)}"
 POWER = re.compile(r"^\s*power_mw\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 BITS = [f"v(d{bit})" for bit in range(8, -1, -1)]
@@ -114,10 +119,33 @@ def judge(data, vddd, first=0, count=levels.LEVELS, values=None):
     return results
 
 
-def deck(header, netlist, first, fclk):
+def trim_pins(text, code):
+    """The deck with its TRIM pins tied for another code."""
+    if not 0 <= code <= 31:
+        raise RecordError(f"trim code {code} is outside 0..31")
+    for bit in range(5):
+        level = "vddd" if code >> bit & 1 else "0"
+        text, count = re.subn(rf"^rtrim{bit} trim{bit} \S+ 1k$", f"rtrim{bit} trim{bit} {level} 1k", text,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise RecordError(f"the deck has no single tie of TRIM pin {bit}")
+    return text
+
+
+def deck(header, netlist, first, fclk, values=None, trim=DEFAULT_TRIM):
+    """The deck for eight conversions from level first, or of the eight values given."""
     text = DECK.read_text().replace("$ROOT", str(ROOT))
+    if trim != DEFAULT_TRIM:
+        text = trim_pins(text, trim).replace("at TRIM = 16", f"at TRIM = {trim}")
+    if values is not None:
+        if LEVEL_FUNCTION not in text or len(values) != PER_DECK:
+            raise RecordError("the deck's level function cannot be replaced")
+        choice = "".join(f"k == {index} ? {value:.9g} : " for index, value in enumerate(values))
+        text = text.replace(LEVEL_FUNCTION, f".func level(k) {{{choice}0}}")
     body = text.split("\n", 1)[1]
-    return (f"{text.splitlines()[0]}, from level {first}\n"
+    title = (text.splitlines()[0] if values is None
+             else f"Eight inputs near the ends of full scale converted by the whole core at TRIM = {trim}")
+    return (f"{title}, from level {first}\n"
             f".include {header}\n.include {netlist}\n"
             f".param fclk = {fclk}\n.param first = {first}\n" + body)
 
@@ -130,18 +158,18 @@ def start(folder, text):
     return process, log
 
 
-def simulate(env, fclk):
+def simulate(env, fclk, halves=HALVES, values=None, trim=DEFAULT_TRIM):
     """Both halves at once, one ngspice each; the log of each half and its folder.
 
     A half that stops on "timestep too small" is run again with ngspice's own charge tolerance,
     which costs twice the time but has never stopped; the first log is kept beside it.
     """
     runs = []
-    for first in HALVES:
+    for first in halves:
         folder = env["folder"] / f"levels_{first:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         spice.write_spiceinit(folder)
-        text = deck(env["header"], env["netlist"], first, fclk)
+        text = deck(env["header"], env["netlist"], first, fclk, values, trim)
         runs.append((first, folder, text, *start(folder, text)))
     done = []
     for first, folder, text, process, log in runs:
@@ -198,7 +226,41 @@ def table(folder):
     return "\n".join(lines)
 
 
+def edges(env, supply, fclk, trim):
+    """The inputs near both ends of full scale, in one deck."""
+    (first, folder, log), = simulate(env, fclk, halves=(0,), values=EDGES, trim=trim)
+    if len(POWER.findall(log)) != 1:
+        raise RecordError(f"{folder}: no single power_mw in the log")
+    return judge(read_record(Path(folder) / "adc_levels.txt"), supply, 0, PER_DECK, EDGES)
+
+
+def trim_code():
+    """TRIM from the run's parameters, 16 unless a run sets another code."""
+    trim = float(os.environ.get("SIGNOFF_TRIM", DEFAULT_TRIM))
+    if trim != int(trim):
+        raise RecordError(f"trim code {trim} is not a whole number")
+    return int(trim)
+
+
 def main():
+    if sys.argv[1:2] == ["--edges"]:
+        try:
+            env = spice.environment()
+            supply = os.environ.get("SIGNOFF_VDDD")
+            if supply is None:
+                raise RecordError("SIGNOFF_VDDD is not set")
+            trim = trim_code()
+            results = edges(env, float(supply), float(os.environ.get("SIGNOFF_FCLK", DEFAULT_FCLK)), trim)
+        except (RecordError, spice.SimulationError, ValueError) as error:
+            print(f"adc_levels: {error}", file=sys.stderr)
+            return 1
+        print(f"trim_code = {trim}")
+        for index, (level, code, ideal, error) in enumerate(results):
+            print(f"edge_{index}_mv = {1e3 * level:.3f}")
+            print(f"edge_{index}_code = {code}")
+            print(f"edge_{index}_error_lsb = {error}")
+        print(f"max_code_error_lsb = {max(abs(error) for *_, error in results)}")
+        return 0
     if sys.argv[1:2] == ["table"]:
         try:
             print(table(sys.argv[2]))
@@ -212,8 +274,9 @@ def main():
         if supply is None:
             raise RecordError("SIGNOFF_VDDD is not set")
         fclk = float(os.environ.get("SIGNOFF_FCLK", DEFAULT_FCLK))
-        results, power = evaluate(simulate(env, fclk), float(supply))
-    except (RecordError, spice.SimulationError) as error:
+        trim = trim_code()
+        results, power = evaluate(simulate(env, fclk, trim=trim), float(supply))
+    except (RecordError, spice.SimulationError, ValueError) as error:
         print(f"adc_levels: {error}", file=sys.stderr)
         return 1
     for index, (level, code, ideal, error) in enumerate(results):
@@ -226,7 +289,7 @@ def main():
 
     # the model on the same levels, with its parameters from block runs at this corner
     try:
-        predicted = model_codes(env, [level for level, *_ in results])
+        predicted = model_codes(env, [level for level, *_ in results], trim)
     except (spice.SimulationError, blocks.ParameterError, MeasurementError, KeyError, ValueError) as error:
         print(f"adc_levels: model: {error}", file=sys.stderr)
         return 1
@@ -238,17 +301,17 @@ def main():
     return 0
 
 
-def model_codes(env, values):
-    """Model codes at TRIM = 16, as the transistors ran, from the S/H, resamp and comparator benches."""
+def model_codes(env, values, trim=DEFAULT_TRIM):
+    """Model codes at the TRIM code that the transistors ran, from the S/H, resamp and comparator benches."""
     folder = env["folder"] / "model"
     process = os.environ.get("SIGNOFF_PROCESS", "tt")
     holds = blocks.sh_holds(env["header"], env["netlist"], folder)
     gains, residue_offsets, leftover, _ = blocks.residue(env["header"], env["netlist"], folder, process,
-                                                         [16])
+                                                         [trim])
     offsets = blocks.comparator_offsets(env["header"], env["netlist"], folder)
     references, levels = blocks.ladder_steps(blocks.ladder_taps(env["header"], env["netlist"], folder))
-    stage = converter.Stage(sh_gain=holds[0], residue_hold=holds[1], residue_gain=gains[16],
-                            residue_offset=residue_offsets[16], leftover=leftover, levels=levels,
+    stage = converter.Stage(sh_gain=holds[0], residue_hold=holds[1], residue_gain=gains[trim],
+                            residue_offset=residue_offsets[trim], leftover=leftover, levels=levels,
                             thresholds=blocks.thresholds(offsets, references=references))
     return [int(code) for code in converter.convert(values, stage)]
 

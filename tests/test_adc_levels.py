@@ -145,11 +145,11 @@ def test_a_wrapped_overrange_code_is_an_error(tmp_path):
 
 def test_main_prints_codes_and_power(tmp_path, monkeypatch, capsys):
     runs = halves(tmp_path, {4: 2})
-    monkeypatch.setattr(adc_levels, "simulate", lambda env, fclk: runs)
+    monkeypatch.setattr(adc_levels, "simulate", lambda env, fclk, trim=16: runs)
     monkeypatch.setattr(adc_levels.spice, "environment", lambda: {"folder": tmp_path})
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     # the model one code high at level 3 and one low at level 9
-    def model(env, values):
+    def model(env, values, trim):
         codes = [levels.ideal_code(value) for value in values]
         codes[3] += 1
         codes[9] -= 1
@@ -165,11 +165,11 @@ def test_main_prints_codes_and_power(tmp_path, monkeypatch, capsys):
 
 def test_a_failed_model_run_fails_the_bench(tmp_path, monkeypatch):
     runs = halves(tmp_path, {})
-    monkeypatch.setattr(adc_levels, "simulate", lambda env, fclk: runs)
+    monkeypatch.setattr(adc_levels, "simulate", lambda env, fclk, trim=16: runs)
     monkeypatch.setattr(adc_levels.spice, "environment", lambda: {"folder": tmp_path})
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
 
-    def broken(env, values):
+    def broken(env, values, trim):
         raise adc_levels.spice.SimulationError("ngspice exited 1")
     monkeypatch.setattr(adc_levels, "model_codes", broken)
     assert adc_levels.main() == 1
@@ -242,3 +242,32 @@ def test_any_other_stop_fails(tmp_path, monkeypatch):
     env = fake_simulator(tmp_path, monkeypatch, "#!/bin/sh\necho 'Error: no such model'\nexit 1\n")
     with pytest.raises(adc_levels.spice.SimulationError):
         adc_levels.simulate(env, 40e6)
+
+
+def test_edge_inputs_are_judged_against_their_own_values(tmp_path):
+    path = write_record(tmp_path / "edges.txt", {1: -3, 6: 2}, conversions=9, count=8,
+                        values=adc_levels.EDGES)
+    results = adc_levels.judge(adc_levels.read_record(path), 1.2, 0, 8, adc_levels.EDGES)
+    assert [error for *_, error in results] == [0, -3, 0, 0, 0, 0, 2, 0]
+    assert results[0][2] == 510 and results[7][2] == 1
+
+
+def test_edge_deck_holds_the_eight_values_and_refuses_another_count():
+    text = adc_levels.deck("header.spice", "cells.spice", 0, 40e6, adc_levels.EDGES)
+    assert adc_levels.LEVEL_FUNCTION not in text
+    assert "k == 0 ? 0.496582031 : " in text and "k == 7 ? -0.497558594 : 0}" in text
+    with pytest.raises(adc_levels.RecordError):
+        adc_levels.deck("header.spice", "cells.spice", 0, 40e6, adc_levels.EDGES[:7])
+
+
+@pytest.mark.parametrize("code, ties", [(30, ["0", "vddd", "vddd", "vddd", "vddd"]),
+                                        (1, ["vddd", "0", "0", "0", "0"])])
+def test_trim_pins_follow_the_code_bit_by_bit(code, ties):
+    text = adc_levels.deck("header.spice", "cells.spice", 0, 40e6, adc_levels.EDGES, trim=code)
+    assert [f"rtrim{bit} trim{bit} {tie} 1k" in text for bit, tie in enumerate(ties)] == [True] * 5
+    assert f"at TRIM = {code}" in text.splitlines()[0]
+
+
+def test_trim_code_out_of_range_fails():
+    with pytest.raises(adc_levels.RecordError, match="outside"):
+        adc_levels.deck("header.spice", "cells.spice", 0, 40e6, trim=32)

@@ -8,7 +8,14 @@ first and the plate switches a few tenths of a nanosecond later, then tapsel put
 each plate. The gates move by alpha times the residue, and a cascoded PMOS split-tail pair with rppd
 degeneration amplifies that step into NMOS loads and a differential rppd load. The degeneration
 carries the 5-bit trim, where bit k adds 2^k units of conductance across it. A CMFB amplifier
-compares the centre of the differential load with VCMR.
+compares the centre of the differential load with VCMR, and two unit currents into that centre hold
+the outputs about 0.1 V below VCMR, near 0.4 V.
+
+The output common mode is set by the headroom at 1.08 V. A positive output of 0.65 V (a 60 mV
+residue) leaves the tail, the input device and the cascode about 0.35 V together, while a negative
+one of 0.15 V must still keep the NMOS loads saturated. With the outputs at 0.5 V the cascode and
+the input device went into triode for every positive residue above about 30 mV at 1.08 V, and the
+residue gain fell with the supply (see the gain at 1.08 V under Problems met).
 
 The port list is unchanged.
 
@@ -49,7 +56,9 @@ and the NMOS loads carry only about 0.4 mA at tt and their output resistance sta
 rppd load. Without the bleed the loads' ro was half the output conductance, and the gain followed
 neither R nor gm (+17 % at ff with wcs passives). The CMFB controls about a third of the load
 current through short devices, because the loop gain is set by that share and not by the CMFB's own
-current.
+current. The load mirror (XMLD to XMLP, 2 to 21 fingers) also carries the two shift units, so the
+CMFB's share stays near a third. The loads are wide (84u, L = 1u), so they stay saturated
+down to about 0.15 V.
 
 Start-up comes from IBN. While NB is low, IBN lifts the gate of XMSU, which pulls PQ down; once the
 bias runs, XMSD (a copy of the NB diode) sinks IBN's 10 uA and XMSU is off.
@@ -102,7 +111,7 @@ source, and probes one finger of each.
 
 The runs are two for each of the 32 codes (level 0, residues of +40 mV and -40 mV), levels -7, -2,
 0, +2 and +7 with a 31.25 mV residue and the sampling switch kept closed, one run with a 62.5 mV
-residue that puts the positive output at 0.75 V for the stack headroom, and one run where VSHP falls
+residue that puts the positive output at its highest (about 0.65 V) for the stack headroom, and one run where VSHP falls
 from 0.85 V to 0.55 V for the plate switch. The gain is the slope of the held output against the
 plate step between the two runs of a code, and the output offset is what is left at zero residue.
 The bench prints the offset at code 16 and the largest one over the codes. The settled fraction is the output at the phase edge over its final
@@ -255,9 +264,10 @@ at tt, 162 uV at slow and 188 uV at fast, within the 0.25 mV budget. These are e
 ``.noise`` (ngspice devices are silent in transient), run by hand as ``ngspice -b noise_CORNER.sp``
 in build/h_resamp/noise.
 
-The output common mode sits 12 mV to 43 mV below VCMR. The replica-set loads and bleed are balanced
-against the tails by design, and the CMFB's 17 dB take out most, but not all, of what is left. This
-is no item of the table, but it moves the S/H op-amp's input common mode in a residue hold.
+The CMFB holds the centre of the load at VCMR (0.506 V), and the two shift units hold the outputs
+about 0.1 V below it. What the replica-set loads and bleed leave unbalanced, the CMFB's 17 dB take
+out for the most part. The output common mode is no item of the table, but it sets the S/H op-amp's
+input common mode in a residue hold.
 
 resamp_trim takes about 2.2 CPU-minutes a corner (39 transients and the start-up ramp).
 
@@ -300,8 +310,10 @@ falls. Attempt 1 (unit 0.5 kOhm, base 71 Ohm) gave 0.20 % to 0.11 % over a 4.7 %
 Ohm) gave the figures above over a 9.1 % range. The ratio of the last step to the first depends only
 on x (about 0.74 at x = 1 and 0.85 at x = 3), and a larger x costs the settling above in proportion.
 
-**Stack headroom at 1.08 V.** With 0.75 V out, the tail, input device and cascode have 0.33 V
-together, while each needs 0.12 V to 0.22 V in PSP's saturation voltage at useful densities. The
+**Stack headroom at 1.08 V.** With 0.75 V out (the plan's output range), the tail, input device and
+cascode have 0.33 V together, while each needs 0.12 V to 0.22 V in PSP's saturation voltage at
+useful densities. The outputs now sit near 0.4 V, so the highest output is about 0.65 V (see the
+gain at 1.08 V under Problems met). Before that, the
 attempts moved the share between input device and cascode with XRC at slow (positive output at 0.74
 V): 12u gave the input -6 mV and the cascode -72 mV, 9u (kept) -28 mV and -55 mV, 7u -44 mV and -43
 mV at a 3 % lower gain. The tail stays at -163 mV to -168 mV in all three, since it works in triode
@@ -401,10 +413,28 @@ at tt and fast before source stepping finds the operating point. That saved 2 s 
 slow source stepping fails as well, and 71 of the 73 runs of the CI run fell back to a transient
 operating point, at 22 s a run instead of 6 s, so gmin stepping stays.
 
+**Gain at 1.08 V.** With the outputs at 0.5 V the residue gain followed the supply. At code 16 and
+70 C on the extracted core it was 7.373 at 1.08 V and 8.320 at 1.32 V (tt), and code 31 reached
+only 7.559 at 1.08 V (``signoff sim signoff/crossings/crossings.toml resamp_trim --corner
+typical_low_hot``, and typical_high_hot). A residue of +40 mV put the positive output at 0.66 V,
+where the cascode had 0.12 V against a saturation voltage of 0.19 V, and the input device sat just
+below its own. The locked corners hid it, since slow pairs 1.08 V with the highest alpha (ss, wcs
+passives) and fast pairs 1.32 V with the lowest, and the crossings had run only the CM loop. We
+tried, in hand runs of benches/resamp_trim.sp on the schematic at code 16 over the twelve supply
+and temperature crossings: an input pair twice as wide at the same density (the supply's share fell
+from 12.9 % to 7.6 % at tt and 70 C, but alpha fell to 0.68), a cascode twice as wide at L = 0.26u
+(DP fell and the share grew to 22 %), tails twice as wide (the trim range halved, since the tails
+shunt the degeneration), and a PMOS-input CMFB at VCMR = 0.4 V (its tail had no headroom at ss and
+1.08 V, and the output common mode missed by up to 0.1 V). The kept fix leaves the CMFB as it was
+and feeds two unit currents into the centre of the load, which holds the outputs near 0.4 V. The
+loads are wider so that they stay saturated at 0.15 V, the load resistors longer (12.9u), and the
+spread of the gain at code 16 over the twelve crossings and tt fell from 7.22 to 8.37 (16 %) to
+7.70 to 8.45 (10 %) on the schematic, and the trim now reaches the band at every crossing. The S/H's residue hold then sits 0.2 V above VCMI rather than 0.1 V,
+so VCMI went from a quarter of the supply to about a fifth (0.25 V at 1.2 V). A sixth (0.2 V) left
+the op-amp's DC gain in the input hold at 58.6 dB at fast, and sh_loop could not read it.
+
 Not run yet
 -----------
 
-Mismatch, the whole converter (adc_levels) with this cell (only its operating point and 5 ns were
-run at tt, in build/h_resamp/conv, with the revision before the layout), resamp_trim at slow and hot,
-fast and hot at 1.08 V and fast and cold, and the passive crossings and the noise deck with this
-revision, on the schematic or extracted.
+Mismatch, and with this revision the passive crossings (ss with bcs passives, ff with wcs) and the
+noise deck, on the schematic or extracted.

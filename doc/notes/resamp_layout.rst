@@ -10,7 +10,7 @@ with ``-rd picture_path=doc/resamp_layout.png`` also saves the picture of the la
 Floorplan
 ---------
 
-The cell is 145.8 um wide and 339.1 um tall, 49,436 um\ :sup:`2` (resamp.area_um2). Every row is
+The cell is 170.4 um wide and 343.1 um tall, 58,455 um\ :sup:`2` (resamp.area_um2). Every row is
 centred on one vertical axis, and the signal rows are mirror images about it, with the P side on
 the left and the N side on the right. From the bottom up:
 
@@ -25,7 +25,7 @@ Rows                                         Contents
 9                                            tails and the five trim switches in one well
 10 and 11                                    degeneration, trim resistors
 12 to 16                                     cascodes, bleed, loads, load resistors, CMFB
-17 to 19                                     servo and bias, with XCEQ and the small capacitors
+17 to 19                                     servo, bias, output CM shift, capacitors
 ===========================================  ==============================================
 
 Each device is one PCell. Its gate fingers are joined by a poly bar with contacts, its sources by

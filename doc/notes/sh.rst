@@ -6,8 +6,8 @@ Design
 
 The S/H is a flip-around stage. Two pairs of 0.5 pF cap_cmim capacitors (sh_caps) take turns
 around one fully differential two-stage Miller op-amp (sh_opamp). The op-amp-side (right) plates
-sample and reset at VCMI, so the PMOS input pair sits at VCMI in an input hold and about 0.1 V
-higher in a residue hold. The output common mode is VCM. In P0 the op-amp closes around pair B,
+sample and reset at VCMI (about a fifth of the supply), so the PMOS input pair sits at VCMI in an
+input hold and 0.2 V higher in a residue hold, since resamp's outputs sit near 0.4 V. The output common mode is VCM. In P0 the op-amp closes around pair B,
 which was reset in P3, so it never runs in unity feedback.
 
 The port lists of both cells are unchanged. clkgen drives the controls as follows.
@@ -91,8 +91,8 @@ sh_step starts in the P0 park, holds -0.5 V in P1 and steps to +0.5 V (the resid
 in P2. settle_error_mv compares each hold at 14 ns with its value 20 ns (P1) or 60 ns (P2) into the
 hold. held_error_mv and held_error_pct compare the final values with the input source and the
 residue source. Pair B's hold switches start on at DC, where a bootstrap holds no charge, so they
-are not boosted in the park, but they are in P2. Early in P2 the residue source moves to 0.5 V a side, so pair A samples it there and
-the residue switch is read at 0.25, 0.5 and 0.75 V (res_switch_ohm_*, from the switch's gds with
+are not boosted in the park, but they are in P2. Early in P2 the residue source moves to 0.4 V a side, so pair A samples it there and
+the residue switch is read at 0.15, 0.4 and 0.65 V (res_switch_ohm_*, from the switch's gds with
 its drain and source together). res_tau_ns takes 0.55 pF, and res_path_tau_ns adds the VCMI switch
 that the differential current also crosses. sh_step also prints the op-amp's power from its own
 supply source, the tail's headroom and the common mode from 12 ns after each edge to 15.5 ns.

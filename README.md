@@ -105,7 +105,7 @@ Pass the tests (pytest on the measurement code, then `signoff run` on every conf
 
 `.ci/run` installs what the project uses and runs `make check`. Both make targets install the
 Python packages of `requirements.txt` first. Runs outside CI have their own targets, recorded in
-`doc/runs/`: `make crossings`, `make comp-offset-slow`, `make comp-memory`, `make comp-kick`,
+`doc/runs/`: `make crossings`, `make supply-crossings`, `make comp-offset-slow`, `make comp-memory`, `make comp-kick`,
 `make tapsel-bubbles`, `make clkgen-corners`, and `make plots` for the datasheet's plots.
 
 ## Layout of the project

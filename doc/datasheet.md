@@ -27,8 +27,8 @@ OpenROAD flow. No silicon exists.
 
 | Block | Contents |
 |---|---|
-| sh_opamp, sh_caps | two-stage Miller op-amp with CMFB, pairs A and B of 0.5 pF a side, bootstrapped input switches, op-amp-side plates at VCMI = 0.3 V |
-| resamp | coupling capacitors, bootstrapped plate switches, gate hold, cascoded PMOS split-tail pair with rppd degeneration and the 5-bit trim, NMOS loads, rppd load, CMFB, gm servo (drawn in KLayout, see below) |
+| sh_opamp, sh_caps | two-stage Miller op-amp with CMFB, pairs A and B of 0.5 pF a side, bootstrapped input switches, op-amp-side plates at VCMI = 0.25 V (a fifth of the supply) |
+| resamp | coupling capacitors, bootstrapped plate switches, gate hold, cascoded PMOS split-tail pair with rppd degeneration and the 5-bit trim, NMOS loads, rppd load, CMFB with the outputs held near 0.4 V, gm servo (drawn in KLayout, see below) |
 | comparator | fourteen dual-pair comparators with a static preamplifier and a dynamic latch, threshold (2i - 13) x 31.25 mV for i = 0..13 |
 | ladder | 32 rppd segments of 15.625 mV between VREFP and VREFN |
 | tapsel | one-hot decoder, one even tap a side, SEL[14:0] to the sequencer, FORCE drives the mid tap |
@@ -36,7 +36,7 @@ OpenROAD flow. No silicon exists.
 | clkgen | kit standard cells: retiming, non-overlap, strobe delay, switch drivers |
 | sequencer | SystemVerilog, phase count, code assembly, TRIM register, test mode |
 
-The layout of resamp, drawn by layout/resamp.py, is shown below (145.8 um x 339.6 um). The rest of
+The layout of resamp, drawn by layout/resamp.py, is shown below (170.4 um x 343.1 um). The rest of
 the core is not drawn yet.
 
 ![resamp layout](resamp_layout.png)
