@@ -122,6 +122,12 @@ xcin idlen vcmi cap_cmim w=18.3u l=18.3u
 + @n.xdut.xmtp.nsg13_lv_pmos[vds] @n.xdut.xmtp.nsg13_lv_pmos[vdss]
 + @n.xdut.xmip.nsg13_lv_pmos[vds] @n.xdut.xmip.nsg13_lv_pmos[vdss]
 + @n.xdut.xmcp.nsg13_lv_pmos[vds] @n.xdut.xmcp.nsg13_lv_pmos[vdss]
+
+* Every node gets 100 GOhm to ground. Without it a run at slow, code 31, failed every stepping
+* and the transient operating point; with it dynamic gmin stepping converges, and the gain moves
+* by about 1e-4.
+.option rshunt=1e11
+
 * A 100 ps step limit moves the gain by 4 ppm and the settled fraction by 1.4e-4 from a 25 ps
 * limit, at code 16 at tt on the extracted netlist, and takes a third less time.
 .tran 10p {tstop} 0 100p

@@ -343,7 +343,9 @@ revision before). Changing any one of the three new sizes back let it converge, 
 of one device. The deck now gives the islands a nodeset at the charged state, from the run's
 previous VSH. That run then converges in dynamic gmin stepping, with the same gain within 3e-5 as
 when started another way (build/h_layout/opdbg), and 2 of the 41 runs at slow still need the
-transient fallback (build/h_layout/s2_slow).
+transient fallback (build/h_layout/s2_slow). With the outputs moved to 0.4 V, the run at code 31 at slow
+failed every stepping and the transient fallback in CI, and the deck now gives every node 100 GOhm
+to ground, with which dynamic gmin stepping converges and the gain moves by about 1e-4.
 
 **Gain on the extracted core.** Extracted devices carry ``pre_layout=0``, which drops the model's
 own gate overlap and fringe capacitance. alpha rose from 0.807 to 0.837 at tt and the untrimmed gain

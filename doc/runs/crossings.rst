@@ -57,7 +57,8 @@ of ``signoff/crossings/crossings.toml``, resamp_trim in full (every code, extrac
 adc_levels and adc_edges with the trim code that resamp_trim chose at that corner (``--at
 trim=CODE``). adc_edges converts eight inputs within 31 mV of full scale (+-497.6 mV to +-469.2 mV),
 where the first residue reaches 60 mV, and is judged by the project row convert_edges. The figures
-below come from one such run of this revision. The slow and fast corners themselves run in CI.
+below come from one such run of this revision, made before resamp_trim's deck gave every node 100
+GOhm to ground, which moves the gain by about 1e-4. The slow and fast corners themselves run in CI.
 
 ==================  =======  ======  =====  =====  =======  =======  =======  =========
 Crossing            Process  Supply  Temp.  Code   Gain     Code 0   Code 16  Code 31
@@ -91,9 +92,9 @@ eight inputs near full scale (adc_edges)      2 LSB (-2 at +496.6 mV,      at mo
                                               +2 at -497.6 mV)
 ============================================  ===========================  ===========
 
-The middle fourteen levels are within 1 LSB. At both ends the first residue is about 60 mV, where
-the residue gain at 1.08 V and 70 C is about 5 % below its slope over +-40 mV (7.35 over +-60 mV
-against 7.77 over +-40 mV at code 16, hand runs of benches/resamp_trim.sp on the extracted core), so
-the ends take the whole of the 2 LSB. The model, whose residue gain is linear, reads the ends two
-codes further out, and model_agreement misses there with 0.83 LSB. The locked corners, where CI
-judges it, do not include this crossing.
+At tt with its code 10, adc_edges gives 1 LSB. At fast_hot_low the middle fourteen levels are within
+1 LSB. At both ends the first residue is about 60 mV, where the residue gain at 1.08 V and 70 C is
+about 5 % below its slope over +-40 mV (7.35 over +-60 mV against 7.77 over +-40 mV at code 16, hand
+runs of benches/resamp_trim.sp on the extracted core), so the ends take the whole of the 2 LSB. The
+model, whose residue gain is linear, reads the ends two codes further out, and model_agreement
+misses there with 0.83 LSB. The locked corners, where CI judges it, do not include this crossing.
