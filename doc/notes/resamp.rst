@@ -142,31 +142,35 @@ Extracted core, gain as a slope
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These come from the CI run of this revision (resamp_trim in signoff/tafcyc.toml, extracted core,
-hold clock on the axis, 10.1 um loads, two runs a code).
+outputs near 0.4 V, 12.9 um loads, two runs a code). Headroom is drain-source voltage less PSP's
+saturation voltage with the positive output at its highest (a 62.5 mV residue).
 
 ===============================  =======  =======  =======
 Figure                           tt       slow     fast
 ===============================  =======  =======  =======
-gain at the chosen code          7.989    7.995    7.986
-chosen code                      13       30       6
-gain at code 16 (untrimmed, %)   +0.70    -2.92    +3.04
-output offset at code 16 (mV)    0.49     0.30     0.61
-gain at code 0                   7.605    7.346    7.781
-gain at code 31                  8.315    8.009    8.508
-smallest step (%)                0.172    0.167    0.171
-largest step (%)                 0.481    0.464    0.483
-alpha                            0.814    0.829    0.796
-settled at the phase edge        0.99746  0.99783  0.99740
-output time constant (ns)        1.29     1.53     1.11
+gain at the chosen code          8.013    8.010    7.996
+chosen code                      10       16       7
+gain at code 16 (untrimmed, %)   +1.99    +0.13    +2.74
+output offset at code 16 (mV)    0.48     0.26     0.58
+gain at code 0                   7.692    7.556    7.764
+gain at code 31                  8.428    8.274    8.479
+smallest step (%)                0.175    0.176    0.167
+largest step (%)                 0.492    0.485    0.479
+alpha                            0.816    0.831    0.798
+settled at the phase edge        0.99655  0.99697  0.99621
+output time constant (ns)        1.37     1.63     1.18
 gate leftover, worst run (ppm)   8.2      5.8      12.1
-bootstrapped Vgs, peak (V)       1.00     0.90     1.09
-stack headroom, worst (mV)       -198     -165     -237
-power (mW)                       2.76     1.98     3.74
-start-up after the ramp (us)     1.01     1.73     0.58
+bootstrapped Vgs, peak (V)       1.00     0.89     1.09
+highest positive output (V)      0.641    0.658    0.624
+tail headroom (mV)               -197     -164     -237
+input device headroom (mV)       -14      -19      -13
+cascode headroom (mV)            94       20       172
+power (mW)                       2.83     2.03     3.83
+start-up after the ramp (us)     1.00     1.73     0.58
 ===============================  =======  =======  =======
 
-The slow corner's best code is 30 of 31, so the trim has no room left there, and the passive
-crossings (ss with bcs, ff with wcs) have not been run with this revision.
+The supply and temperature crossings are in doc/runs/crossings.rst. The passive crossings (ss with
+bcs, ff with wcs) have not been run with this revision.
 
 Extracted core, gain from one residue
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

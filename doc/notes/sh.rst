@@ -122,31 +122,35 @@ operating point by dynamic gmin stepping at every corner, with no transient fall
 Results
 -------
 
-Schematic with estimated wire loads and bottom plates, one run per bench and corner:
-``signoff sim signoff/tafcyc.toml BENCH --corner CORNER --out build/h_sh/final_BENCH_CORNER -j 1``.
+These come from the CI run of this revision (signoff/tafcyc.toml, schematic), with VCMI a fifth of
+the supply and the residue source at 0.4 V a side.
 
 =========================================  =======  =======  =======  ==============
 Figure                                     tt       slow     fast     Limit
 =========================================  =======  =======  =======  ==============
-settle_error_mv (sh_step)                  0.086    0.074    0.038    at most 1
-phase_margin_deg (sh_loop)                 69.3     71.9     64.1     at least 60
-unity_gain_mhz (sh_loop)                   148      116      179
-phase_margin_deg (sh_cm_loop)              51.6     55.3     49.9     at least 45
-dc_gain_db at +-0.25 V a side (sh_loop)    70.8     72.4     66.7     at least 66
-dc_gain_balanced_db (sh_loop)              71.8     73.7     67.8
-held_error_pct (sh_step)                   0.078    0.060    0.129    at most 0.1
-held_error_mv (sh_step)                    0.39     0.30     0.64
-hold_noise_uv (sh_loop, estimate)          280      244      323      at most 140
+settle_error_mv (sh_step)                  0.124    0.391    0.039    at most 1
+phase_margin_deg (sh_loop)                 68.7     70.0     63.6     at least 60
+unity_gain_mhz (sh_loop)                   138      110      161
+phase_margin_deg (sh_cm_loop)              51.7     55.5     49.9     at least 45
+dc_gain_db at +-0.25 V a side (sh_loop)    68.7     70.8     63.4     at least 66
+dc_gain_balanced_db (sh_loop)              69.7     72.2     64.6
+held_error_pct (sh_step)                   0.092    0.070    0.155    at most 0.1
+held_error_mv (sh_step)                    0.46     0.35     0.77
+hold_noise_uv (sh_loop, estimate)          282      244      326      at most 140
 ktc_diff_uv (sh_loop)                      129      121      138      at most 150
-opamp_mw (sh_step)                         1.50     0.89     2.46     at most 1.5 at tt
-res_switch_ohm at 0.25/0.5/0.75 V          189-218  241-296  178-194
-res_tau_ns (sh_step)                       0.12     0.16     0.11     at most 0.3
-res_path_tau_ns (sh_step)                  0.17     0.25     0.15
+opamp_mw (sh_step)                         1.50     0.89     2.47     at most 1.5 at tt
+res_switch_ohm at 0.15/0.4/0.65 V          184-212  231-285  174-190
+res_tau_ns (sh_step)                       0.12     0.16     0.10     at most 0.3
+res_path_tau_ns (sh_step)                  0.16     0.22     0.14
 input_switch_ohm (sh_step)                 223      305      197
-input_track_error_mv (sh_step)             0.017    0.058    0.006
-cm_error_mv (sh_step)                      3.0      24.5     6.0
-tail_margin_hold_mv (sh_step)              205      86       313
+input_track_error_mv (sh_step)             0.016    0.056    0.006
+cm_error_mv (sh_step)                      7.8      33.9     8.8
+tail_margin_hold_mv (sh_step)              177      52       289
 =========================================  =======  =======  =======  ==============
+
+The residue hold now sits 0.2 V above the input hold, so the op-amp's input common mode jumps by
+0.2 V at the edge into P2, and at slow the residue hold settles to 0.39 mV at 14 ns. The lowest DC
+gain is in the input hold at fast, where VCMI is 0.275 V.
 
 The planted fault (Miller capacitors at a tenth of their area) gives 1.6, 0.9 and 1.1 deg at tt,
 slow and fast (build/h_sh/fault_loop_CORNER), so sh_loop_stability catches it at every corner.
@@ -155,17 +159,17 @@ Open items
 ----------
 
 **Settling margin at slow.** Slow gets 70 % of the typical bias current, and the 1 V step in P2
-slews for about 8 ns there. The chosen point settles to 0.07 mV, but small changes of the
-compensation move it: 26.5 and 27.5 um Miller capacitors, or 6.5 and 7.5 um zero resistors, gave
-0.43 to 0.77 mV at slow (each run in build/h_sh/g5_step_slow, which keeps the last). The
-committed op-amp, in this bench with the bias cell and the present loads, settles to 1.9 mV at slow
-(build/h_sh/old_step_slow). A bias current that does not fall by 30 % at slow would give the op-amp
-most of its margin back.
+slews for about 8 ns there. The chosen point settled to 0.07 mV with the residue hold 0.1 V above
+the input hold (0.39 mV now), but small changes of the compensation move it: 26.5 and 27.5 um Miller
+capacitors, or 6.5 and 7.5 um zero resistors, gave 0.43 to 0.77 mV at slow (each run in
+build/h_sh/g5_step_slow, which keeps the last). The committed op-amp, in this bench with the bias
+cell and the present loads, settles to 1.9 mV at slow (build/h_sh/old_step_slow). A bias current
+that does not fall by 30 % at slow would give the op-amp most of its margin back.
 
-**Held value at fast (unmet).** At fast the held value is 0.129 % (0.64 mV) low against 0.1 %. Of
-that, finite gain accounts for about 0.06 % and memory of the previous hold for 0.03 %. The rest
-appears while the right-plate switches open and while the plates join the op-amp inputs. Attempts,
-each at fast:
+**Held value at fast (unmet).** At fast the held value is 0.155 % (0.77 mV) low against 0.1 % (0.129
+% with VCMI at a quarter of the supply). Of that, finite gain accounts for about 0.06 % and memory
+of the previous hold for 0.03 %. The rest appears while the right-plate switches open and while the
+plates join the op-amp inputs. Attempts, each at fast:
 
 #. VCMI switches of 4u, 8u and 12u (an earlier op-amp): 0.085 % to 0.096 % in the input hold, with
    no trend.

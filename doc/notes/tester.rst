@@ -117,9 +117,10 @@ the best code, or its neighbour, in 55 to 65 conversions, about three times what
 Cost
 ----
 
-A conversion of the whole core takes about 50 s of CPU under a full CI load with resamp extracted
-and the settings of adc_levels (gear and chgtol = 0.1 pC), so 18 conversions and the operating point
-stay within the 20 CPU-minutes a corner and keep CI within its own budget. The tester stops after
+A conversion of the whole core took about 50 s of CPU under a full CI load with resamp extracted,
+and about 82 s in the CI run of this revision (outputs near 0.4 V),
+and the settings of adc_levels (gear and chgtol = 0.1 pC), so 18 conversions now take 24 to 25 CPU-minutes a corner and CI misses its own budget
+(listed in signoff/pending). The tester stops after
 18 (``MAX_CONVERSIONS``) and after 12 on one crossing (``MAX_TRIES``), prints how many it ran and
 its CPU time, and gives the row no figure. The search needs about three times that, so
 trim_testmode stays open. It waits on a cheaper core (fewer devices in tapsel, clkgen and the

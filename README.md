@@ -45,44 +45,47 @@ corner.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| sh_settling (mV) | at most 1 | 0.086 | 0.074 | 0.038 | CI | met |
-| sh_loop_stability (deg) | at least 60 | 69.3 | 71.9 | 64.1 | CI | met |
-| sh_cm_stability (deg) | at least 45 | 51.6 | 55.3 | 49.9 | CI | met |
-| residue_gain at the chosen code | 7.968 to 8.032 | 7.989 (code 13) | 7.995 (code 30) | 7.986 (code 6) | CI, extracted | met |
-| resamp_cm_stability (deg) | at least 45 | 83.9 | 88.1 | 76.8 | CI, extracted | met |
+| sh_settling (mV) | at most 1 | 0.124 | 0.391 | 0.039 | CI | met |
+| sh_loop_stability (deg) | at least 60 | 68.7 | 70.0 | 63.6 | CI | met |
+| sh_cm_stability (deg) | at least 45 | 51.7 | 55.5 | 49.9 | CI | met |
+| residue_gain at the chosen code | 7.968 to 8.032 | 8.013 (code 10) | 8.010 (code 16) | 7.996 (code 7) | CI, extracted | met |
+| resamp_cm_stability (deg) | at least 45 | 89.3 | 90.6 | 88.1 | CI, extracted | met |
 | comparator_offset, 30 samples (mV) | at most 6 | 3.31 | 3.01 | 4.50 | CI at tt; slow and fast from build/h_dec2/off2_CORNER | met (judged at tt) |
-| bias_startup (us) | at most 5 | 0.912 | 0.915 | 0.908 | CI | met |
+| bias_startup (us) | at most 5 | 0.907 | 0.910 | 0.903 | CI | met |
 | convert_typical (LSB) | at most 2 | 1 | | | CI | met |
 | convert_corners (LSB) | at most 2 | 1 | 1 | 1 | CI | met |
-| power (mW) | at most 8 | 4.94 | | | CI | met |
+| power (mW) | at most 8 | 5.01 | | | CI | met |
 | trim_testmode (steps) | at most 1 | none | none | none | CI | open |
-| sndr (dB), model | at least 50 | | 52.79 | | CI, model | met |
-| model_agreement (LSB rms) | at most 0.5 | 0.25 | 0.71 | 0.00 | CI, model and transistors | open (missed at slow) |
+| sndr (dB), model | at least 50 | | 52.76 | | CI, model | met |
+| model_agreement (LSB rms) | at most 0.5 | 0.00 | 0.43 | 0.35 | CI, model and transistors | met |
 | logic_bench, logic_bench_coverage, logic_reset | 0, 1000, 0 | 0, 1500, 0 | | | CI, Icarus | met |
 | logic_setup_slack, logic_hold_slack (ns) | at least 0 | 5.40, 0.062 | | | CI, routed sequencer | met |
 | logic_route (violations) | 0 | 0 | | | CI, routed sequencer | met |
 | overrange, project row (LSB) | 0 | 0 | | | CI | met |
-| sndr_stretch (dB), model | at least 53 | | 52.79 | | CI, model | printed |
+| sndr_stretch (dB), model | at least 53 | | 52.76 | | CI, model | printed |
 | convert_12m5, stretch (LSB) | at most 2 | 1 | | | CI | printed |
 
-resamp as drawn passes DRC (the kit's KLayout deck) and LVS (156 devices, 17 ports), and carries
-1.8 pF of extracted wiring capacitance; signoff/resamp.toml judges residue_gain on the extracted
+resamp as drawn passes DRC (the kit's KLayout deck) and LVS (159 devices, 17 ports); signoff/resamp.toml judges residue_gain on the extracted
 core alone. The residue gain is the slope over residues of +40 mV and -40 mV, and the extracted
-output offset is 0.3 mV to 0.6 mV at code 16. Four planted faults are caught: Miller capacitors at
+output offset is about 0.5 mV at code 16. Its outputs sit near 0.4 V, which gives the
+cascode its headroom at 1.08 V, and the trim reaches the band at every supply and temperature
+crossing of the three processes (doc/runs/crossings.rst). Four planted faults are caught: Miller capacitors at
 a tenth of their size by sh_loop_stability, resamp's load resistors drawn short by sndr, an
 input-quad finger on the wrong drain by LVS, and the sequencer's second decision weighted by 4 by
 logic_bench.
 
-The CI run is `.ci/run` on a clean clone of this revision, alone on the machine (8 cores). It ended
+The CI run is `.ci/run` on a clean clone of commit 4177638, which has the circuits and benches of
+this revision, on 8 cores with a few runs outside CI at low priority beside it. It ended
 in SIGNOFF PASS for signoff/resamp.toml and SIGNOFF OPEN for signoff/tafcyc.toml, with
-trim_testmode and model_agreement open, and took 31.3 min of wall time and 187.7 CPU-minutes (user
-and system time of every tool), within the 40 min and 200 CPU-minutes that CI keeps to. Power at
-slow and fast, which the specification does not bound, was 3.33 mW and 7.15 mW in the same run.
+trim_testmode open, and took 43.6 min of wall time and 251.3 CPU-minutes (user
+and system time of every tool), over the 200 CPU-minutes that CI keeps to (listed in
+signoff/pending). Power at slow and fast, which the specification does not bound, was 3.38 mW and
+7.25 mW in the same run.
 
 The converter's codes spread slightly away from mid-scale, because the benches feed the ladder
-through 5 Ohm a pin and its span is 0.44 % short; the model has that effect too. At slow the model
-still reads six of the middle levels one code further from mid-scale than the transistors do, which
-misses model_agreement there. The tester of the test-mode trim stops at its budget of conversions
+through 5 Ohm a pin and its span is 0.44 % short; the model has that effect too. At ff, 1.08 V and
+70 C, with the code chosen there, the two end levels are 2 LSB off, since the residue amplifier
+compresses a 60 mV residue by about 5 % at the low supply. The tester of the test-mode trim stops at its budget of conversions
 before it has a code, so trim_testmode has no figure (doc/notes/tester.rst). Runs outside CI are
 recorded in doc/runs/, the crossings beyond the three corners among them (doc/runs/crossings.rst).
 

@@ -107,41 +107,43 @@ not judged; the logic rows have no process corner and stand in the tt column.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| sh_settling (mV) | at most 1 | 0.086 | 0.074 | 0.038 | CI, sh_step | met |
-| sh_loop_stability (deg) | at least 60 | 69.3 | 71.9 | 64.1 | CI, sh_loop | met |
-| sh_cm_stability (deg) | at least 45 | 51.6 | 55.3 | 49.9 | CI, sh_cm_loop | met |
-| residue_gain (chosen code) | 7.968 to 8.032 | 7.989 (13) | 7.995 (30) | 7.986 (6) | CI, resamp_trim, extracted resamp | met |
-| resamp_cm_stability (deg) | at least 45 | 83.9 | 88.1 | 76.8 | CI, resamp_cm_loop, extracted resamp | met |
+| sh_settling (mV) | at most 1 | 0.124 | 0.391 | 0.039 | CI, sh_step | met |
+| sh_loop_stability (deg) | at least 60 | 68.7 | 70.0 | 63.6 | CI, sh_loop | met |
+| sh_cm_stability (deg) | at least 45 | 51.7 | 55.5 | 49.9 | CI, sh_cm_loop | met |
+| residue_gain (chosen code) | 7.968 to 8.032 | 8.013 (10) | 8.010 (16) | 7.996 (7) | CI, resamp_trim, extracted resamp | met |
+| resamp_cm_stability (deg) | at least 45 | 89.3 | 90.6 | 88.1 | CI, resamp_cm_loop, extracted resamp | met |
 | comparator_offset, sigma of 30 samples (mV) | at most 6 | 3.31 | 3.01 | 4.50 | CI at tt; slow and fast from comp_offset in build/h_dec2/off2_CORNER | met |
-| bias_startup (us) | at most 5 | 0.912 | 0.915 | 0.908 | CI, bias_startup | met |
+| bias_startup (us) | at most 5 | 0.907 | 0.910 | 0.903 | CI, bias_startup | met |
 | convert_typical (LSB) | at most 2 | 1 | - | - | CI, adc_levels | met |
 | convert_corners (LSB) | at most 2 | 1 | 1 | 1 | CI, adc_levels | met |
-| power (mW) | at most 8 | 4.94 | - | - | CI, adc_levels | met |
+| power (mW) | at most 8 | 5.01 | - | - | CI, adc_levels | met |
 | trim_testmode (steps) | at most 1 | no code | no code | no code | CI, trim_testmode | open |
-| sndr (dB) | at least 50 | - | 52.79 | - | CI, model_sndr, model with slow-corner parameters | met |
-| model_agreement (LSB rms) | at most 0.5 | 0.25 | 0.71 | 0.00 | CI, adc_levels, model against transistors | open (missed at slow) |
+| sndr (dB) | at least 50 | - | 52.76 | - | CI, model_sndr, model with slow-corner parameters | met |
+| model_agreement (LSB rms) | at most 0.5 | 0.00 | 0.43 | 0.35 | CI, adc_levels, model against transistors | met |
 | logic_bench (failures) | 0 | 0 | - | - | CI, logic_sim, Icarus | met |
 | logic_bench_coverage (conversions) | at least 1000 | 1500 | - | - | CI, logic_sim | met |
 | logic_reset (unknown outputs) | 0 | 0 | - | - | CI, logic_sim | met |
 | logic_setup_slack (ns) | at least 0 | 5.40 | - | - | CI, logic_flow, routed sequencer | met |
 | logic_hold_slack (ns) | at least 0 | 0.062 | - | - | CI, logic_flow | met |
 | logic_route (violations) | 0 | 0 | - | - | CI, logic_flow | met |
-| sndr_stretch (dB) | at least 53 | - | 52.79 | - | as sndr | missed, printed only |
+| sndr_stretch (dB) | at least 53 | - | 52.76 | - | as sndr | missed, printed only |
 | convert_12m5, stretch (LSB) | at most 2 | 1 | - | - | CI, adc_levels at 50 MHz | met, printed only |
 | overrange, project row (LSB) | 0 | 0 | - | - | CI, adc_overrange | met |
 
-Power at slow and fast, which the specification does not bound, was 3.33 mW and 7.15 mW in the
-same CI run. The crossings beyond the three corners are in doc/runs/crossings.rst. They were run
-before the residue gain was read as a slope and the load resistors lengthened; residue_gain then
-missed at both passive crossings (7.381 at ss with bcs passives, 8.258 at ff with wcs passives), and
-STB landed 0.02 ns late at ss, 1.08 V, 70 C.
+Power at slow and fast, which the specification does not bound, was 3.38 mW and 7.25 mW in the
+same CI run. The crossings beyond the three corners are in doc/runs/crossings.rst. residue_gain is met at every
+supply and temperature crossing of the three processes, and at ff, 1.08 V and 70 C the sixteen
+levels and eight inputs near full scale convert within 2 LSB with the code chosen there (2 LSB at
+both ends). The passive crossings were run before the residue gain was read as a slope and have not
+been run since; residue_gain then missed at both (7.381 at ss with bcs passives, 8.258 at ff with
+wcs passives), and STB landed 0.02 ns late at ss, 1.08 V, 70 C.
 
 The sixteen levels convert within 1 LSB at every corner. The codes spread slightly away from
 mid-scale, because the benches feed the reference through 5 Ohm a pin and the 2.28 kOhm ladder then
 spans 0.44 % less than VREFP - VREFN. The model has that effect (its ladder deck has the same source
-resistance) and resamp's output offset, and agrees with the transistors at tt and fast. At slow it
-reads six of the middle levels one code further from mid-scale than the transistors, which keeps
-model_agreement open there.
+resistance) and resamp's output offset, and agrees with the transistors within 0.43 LSB rms at the
+three corners. Its residue gain is linear, so at ff, 1.08 V and 70 C it reads the two end levels
+two codes further out than the transistors, which compress a 60 mV residue there.
 
 ## Plots
 
@@ -227,7 +229,8 @@ its own bisection, so the whole search needs about three times the budget (doc/n
 
 The rows still open, and the reasons, are listed in signoff/pending, which `make check` prints.
 trim_testmode has no figure, because the tester stops at its budget of conversions before it has a
-code, and model_agreement misses at slow. Some block budgets of the plan are still missed, and the
+code. Some block budgets of the plan are still missed, and the
 design notes of each block give them with their attempts: the S/H hold noise and its held value at
-fast, resamp's output time constant at slow, trim step size and stack headroom at 1.08 V, and the
+fast, resamp's output time constant at slow, trim step size, untrimmed gain at the crossings and
+stack headroom at 1.08 V, and the
 tap settling and decoder delay of the decision path.
