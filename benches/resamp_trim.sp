@@ -8,6 +8,7 @@ resamp_trim: one residue cycle of the residue amplifier, from the S/H's phase-ed
 .param strobe = 14.9n
 .param tap_close = 16.1n
 .param sample_open = 25n
+.param phase = 25n
 .param tau_sh = 1.5n
 .param edge = 6n
 
@@ -85,29 +86,22 @@ cbusn botn 0 120f
 xdut vshp vshn botp botn outp outn t4 t3 t2 t1 t0 smp vcmr ibn vddd vdda 0 resamp
 
 * Fixture group: S/H sampling pair, with 20 fF of wire a side
-* Stand-in for sh_caps' residue-sampling switch until it is redesigned for 0.3 ns: the
-* transmission gate as drawn is 2.9 kOhm at 0.6 V at slow (1.5 ns into the pair), which would
-* hide the amplifier's own settling. Both gates here are boosted by a quarter volt and the
-* switch settles the pair with about 0.21 ns at slow.
+* sh_caps samples the residue through a bootstrapped 4 um NMOS, about 0.3 kOhm at every level at
+* slow. It stands here as a plain 300 Ohm switch, so the held value is the amplifier's output as
+* the switch opens, with neither charge injection nor a level-dependent resistance.
 cwp outp 0 20f
 cwn outn 0 20f
-vsgn sgns 0 pwl(0 {vddd+0.25} {edge+sample_open-0.05n} {vddd+0.25} {edge+sample_open+0.05n} 0)
-vsgp sgps 0 pwl(0 -0.25 {edge+sample_open-0.05n} -0.25 {edge+sample_open+0.05n} {vddd})
-rsgn sgns sgn 200
-rsgp sgps sgp 200
-xssnp outp sgn holdp 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsspp outp sgp holdp vddd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xssnn outn sgn holdn 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsspn outn sgp holdn vddd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+vsg sgs 0 pwl(0 1 {edge+sample_open-0.05n} 1 {edge+sample_open+0.05n} 0)
+ssp outp holdp sgs 0 sample_switch
+ssn outn holdn sgs 0 sample_switch
+.model sample_switch sw vt=0.5 vh=0.1 ron=300 roff=1e12
 xcsp holdp vcmi cap_cmim w=18.3u l=18.3u
 xcsn holdn vcmi cap_cmim w=18.3u l=18.3u
 cbsp holdp 0 15f
 cbsn holdn 0 15f
-* the idle pair's open switches, as drawn in sh_caps
-xinp outp 0 idlep 0 sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xipp outp vddd idlep vddd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-xinn outn 0 idlen 0 sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xipn outn vddd idlen vddd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+* the idle pair's open residue switches, as drawn in sh_caps, gates at VSS
+xinp outp 0 idlep 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xinn outn 0 idlen 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xcip idlep vcmi cap_cmim w=18.3u l=18.3u
 xcin idlen vcmi cap_cmim w=18.3u l=18.3u
 
@@ -150,7 +144,9 @@ xcin idlen vcmi cap_cmim w=18.3u l=18.3u
 * residue, held output and coupling factor
 .meas tran plate_end find par('v(botp)-v(botn)') at={edge+sample_open-0.05n}
 .meas tran gate_end find par('v(xdut.gp)-v(xdut.gn)') at={edge+sample_open-0.05n}
-.meas tran out_edge find par('v(outp)-v(outn)') at={edge+sample_open-0.05n}
+* the output at the next phase edge, where the converter's sampling pair opens; the settling runs
+* keep the switch closed past it
+.meas tran out_edge find par('v(outp)-v(outn)') at={edge+phase-0.05n}
 .meas tran held_end find par('v(holdp)-v(holdn)') at={tstop-0.1n}
 .meas tran residue_seen param='plate_release - plate_end'
 .meas tran gain param='held_end/residue_seen'
