@@ -116,7 +116,7 @@ XCCS VCAS VSS cap_cmim w=10u l=10u
 XMTE SE PQ VDDA VDDA sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMRE DE VGCM SE SE sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XMREC NLD VCAS DE DE sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XMLD NLD NLD VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ two of the load's 21 fingers
+XMLD NLD NLD VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ four of the load's 21 fingers: the fixed load is a sixth of the tail current
 
 * bleed bias
 XMTG SG PQ VDDA VDDA sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -129,27 +129,28 @@ XMTP SP PQ VDDA VDDA sg13_lv_pmos w=160u l=0.3u ng=32 ad=30.4p as=31.9p pd=172.2
 XMTN SN PQ VDDA VDDA sg13_lv_pmos w=160u l=0.3u ng=32 ad=30.4p as=31.9p pd=172.2u ps=182.8u
 
 * bleed
-* Most of the tail current leaves at the cascode source, so the cascodes and loads carry little
-* and their output resistance stays well above the rppd load, which the gain must follow.
-XMBLP DP NBL VSS VSS sg13_lv_nmos w=72u l=2u ng=18 ad=13.68p as=14.88p pd=78.84u ps=87.44u  $ nearly 60 % of the tail current
-XMBLN DN NBL VSS VSS sg13_lv_nmos w=72u l=2u ng=18 ad=13.68p as=14.88p pd=78.84u ps=87.44u
+* Three quarters of the tail current leave at the cascode source, so the cascodes and loads carry
+* a quarter. Their saturation voltages stay low enough for the outputs' full swing at 1.08 V, and
+* their output resistance high against the rppd load, which the gain must follow.
+XMBLP DP NBL VSS VSS sg13_lv_nmos w=96u l=2u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u  $ 24 of the tail's 32 units
+XMBLN DN NBL VSS VSS sg13_lv_nmos w=96u l=2u ng=24 ad=18.24p as=19.44p pd=105.1u ps=113.7u
 
 * input pair and cascodes, wells on their own sources
 XMIP DP GP SP SP sg13_lv_pmos w=80u l=0.13u ng=32 ad=15.2p as=15.95p pd=92.16u ps=97.76u  $ 32 units of 2.5u; alpha 0.8 limits the width
 XMIN DN GN SN SN sg13_lv_pmos w=80u l=0.13u ng=32 ad=15.2p as=15.95p pd=92.16u ps=97.76u
-XMCP OUTP VCAS DP DP sg13_lv_pmos w=135u l=0.13u ng=54 ad=25.65p as=26.4p pd=155.5u ps=161.1u  $ wide, so the gate sees little Miller effect at 0.4 mA
-XMCN OUTN VCAS DN DN sg13_lv_pmos w=135u l=0.13u ng=54 ad=25.65p as=26.4p pd=155.5u ps=161.1u
+XMCP OUTP VCAS DP DP sg13_lv_pmos w=180u l=0.13u ng=72 ad=34.2p as=34.95p pd=207.4u ps=213u  $ wide, for a low saturation voltage at 1.08 V; the gate sees little Miller effect
+XMCN OUTN VCAS DN DN sg13_lv_pmos w=180u l=0.13u ng=72 ad=34.2p as=34.95p pd=207.4u ps=213u
 
 * degeneration
-XRS0 SP SN VSS rppd w=2u l=3.6u b=0  $ four in parallel, about 125 Ohm at code 0
-XRS1 SP SN VSS rppd w=2u l=3.6u b=0
-XRS2 SP SN VSS rppd w=2u l=3.6u b=0
-XRS3 SP SN VSS rppd w=2u l=3.6u b=0
+XRS0 SP SN VSS rppd w=2u l=4.4u b=0  $ four in parallel, about 150 Ohm at code 0; sets the trim's reach
+XRS1 SP SN VSS rppd w=2u l=4.4u b=0
+XRS2 SP SN VSS rppd w=2u l=4.4u b=0
+XRS3 SP SN VSS rppd w=2u l=4.4u b=0
 
 * trim: bit k adds 2^k units of conductance across the degeneration
 * Each branch has its switch in the middle, so the switch capacitance hangs off the resistors
-* and not off the sources. The degeneration is only about a fifth of the input-side resistance,
-* so equal conductance steps give gain steps that fall from about 0.7 % at code 0 to 0.2 % at 31.
+* and not off the sources. The degeneration is only a small part of the input-side resistance,
+* so equal conductance steps give gain steps that fall from about 0.6 % at code 0 to 0.2 % at 31.
 XMV0 T0B T0 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMW0 T0B T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XR0N00 SN TR0N00 VSS rppd w=2u l=2.2u b=0
@@ -197,8 +198,8 @@ XMLP OUTP NLD VSS VSS sg13_lv_nmos w=84u l=1u ng=21 ad=15.2p as=16.4p pd=92.2u p
 XMLN OUTN NLD VSS VSS sg13_lv_nmos w=84u l=1u ng=21 ad=15.2p as=16.4p pd=92.2u ps=100.8u
 XMKP OUTP NCTL VSS VSS sg13_lv_nmos w=42u l=0.5u ng=14 ad=7.98p as=8.55p pd=47.32u ps=50.7u  $ the rest of the load current, under CMFB control; short, so NCTL stays fast
 XMKN OUTN NCTL VSS VSS sg13_lv_nmos w=42u l=0.5u ng=14 ad=7.98p as=8.55p pd=47.32u ps=50.7u
-XRDP OUTP OCM VSS rppd w=1u l=12.9u b=0  $ half of the differential load, about 3.4 kOhm; set on the extracted core
-XRDN OUTN OCM VSS rppd w=1u l=12.9u b=0
+XRDP OUTP OCM VSS rppd w=1u l=11.1u b=0  $ half of the differential load, about 2.9 kOhm; set on the extracted core
+XRDN OUTN OCM VSS rppd w=1u l=11.1u b=0
 
 * CMFB: OCM against VCMR
 XMF0 FT NB VSS VSS sg13_lv_nmos w=32u l=2u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
