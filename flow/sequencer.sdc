@@ -5,10 +5,13 @@ set period 25.0
 create_clock -name clk -period $period [get_ports CLK]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
-# tapsel: a word is decided 14.3 ns to 17.4 ns after the phase edge, and SEL then holds until the
-# next word, at least 14.3 ns after the edge that captures it
+# tapsel: a word is decided 14.3 ns to 17.4 ns after the phase edge. SEL is latched in tapsel and
+# holds until the next word, at least 14.3 ns after the edge that captures it.
 set_input_delay -clock clk -max 17.9 [get_ports {SEL[*] C7}]
-set_input_delay -clock clk -min 14.3 [get_ports {SEL[*] C7}]
+set_input_delay -clock clk -min 14.3 [get_ports {SEL[*]}]
+# C7 is comparator 7's own output and is not latched: it resets when STB falls, 1.18 ns after the
+# edge that captures it at fast (clkgen_timing, the earliest of the three corners)
+set_input_delay -clock clk -min 1.18 [get_ports C7]
 
 # tester pins, synchronous to CLK
 set_input_delay -clock clk -max 5.0 [get_ports {TEST TRIM_IN[*]}]
