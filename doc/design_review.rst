@@ -316,3 +316,9 @@ Findings of the project's own runs
      - Outputs held near 0.4 V by two unit currents into the load's centre; VCMI a fifth of the
        supply.
      - make supply-crossings (doc/runs/crossings.rst)
+   * - P7
+     - At ff, 1.08 V, 70 C the trim topped out at 7.905: the amplifier compressed at the low
+       supply, and the deck's boosted sampling gate read 1 % high.
+     - blocks residue_gain there
+     - Plain sampling switch; bleed of three quarters, 180u cascodes.
+     - residue_gain_supply

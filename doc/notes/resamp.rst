@@ -51,14 +51,15 @@ VGCM recovers quickly after the gates' common-mode kicks), the load diode NLD an
 NBL. The tails work in triode at about 0.1 V, which is all the stack leaves at 1.08 V, and the
 replicas' tail units see the same drain voltage, so their currents still track.
 
-Most of the tail current (nearly 60 %) leaves at the cascode source through a bleed, so the cascodes
-and the NMOS loads carry only about 0.4 mA at tt and their output resistance stays well above the
+Three quarters of the tail current (24 of its 32 units) leave at the cascode source through a
+bleed, so the cascodes and the NMOS loads carry a quarter. Their saturation voltages then leave
+room for the outputs' whole swing at 1.08 V, and their output resistance stays high against the
 rppd load. Without the bleed the loads' ro was half the output conductance, and the gain followed
-neither R nor gm (+17 % at ff with wcs passives). The CMFB controls about a third of the load
-current through short devices, because the loop gain is set by that share and not by the CMFB's own
-current. The load mirror (XMLD to XMLP, 2 to 21 fingers) also carries the two shift units, so the
-CMFB's share stays near a third. The loads are wide (84u, L = 1u), so they stay saturated
-down to about 0.15 V.
+neither R nor gm (+17 % at ff with wcs passives). The fixed load (XMLD to XMLP, 4 to 21 fingers)
+carries about 5 units, and the CMFB controls the rest through short devices, because the loop gain
+is set by that share and not by the CMFB's own current. The loads are wide (84u, L = 1u), and the
+cascodes 180u, for low saturation voltages at 1.08 V (see the gain at ff, 1.08 V, 70 C under
+Problems met).
 
 Start-up comes from IBN. While NB is low, IBN lifts the gate of XMSU, which pulls PQ down; once the
 bias runs, XMSD (a copy of the NB diode) sinks IBN's 10 uA and XMSU is off.
@@ -119,11 +120,13 @@ value, and the time constant comes from the remaining error 2.5 ns and 4.5 ns af
 benches/resamp_trim_startup.sp ramps both supplies in 1 us and prints the time from the end of the
 ramp to 98 % of the final supply current.
 
-The fixture's tap switch and the S/H residue-sampling switch are stand-ins, marked as such in the
-deck, until tapsel and sh_caps are redesigned. Each has its gates boosted as a bootstrap would boost
-them and meets the plan's 0.3 ns at slow (0.27 ns for the plate behind 750 Ohm, 0.21 ns for the
-sampling pair). The S/H switch as drawn is 2.9 kOhm at 0.6 V at slow, 1.5 ns into the pair, which
-would hide the amplifier's own settling.
+The fixture's tap switch is a stand-in, marked as such in the deck, until tapsel is redesigned: its
+gate is boosted as a bootstrap would boost it, and the plate behind 750 Ohm settles with 0.27 ns at
+slow. The residue is sampled onto a 0.5 pF cap_cmim pair with its far plates on VCMI through a plain
+300 Ohm switch, about what sh_caps' bootstrapped 4 um NMOS is at slow, so the held value is the
+amplifier's output as the switch opens. An earlier stand-in, a transmission gate with both gates
+boosted by 0.25 V, read the gain about 1 % high at tt and ff (see the gain at ff, 1.08 V, 70 C under
+Problems met).
 
 ``resamp_cm_loop`` measures the output impedance twice, as it is and with NCTL frozen by 1 F, and
 gives T = Zopen/Zclosed - 1 by Blackman's relation. The bootstrap capacitors float while SMP is
@@ -141,36 +144,41 @@ Results
 Extracted core, gain as a slope
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These come from the CI run of this revision (resamp_trim in signoff/tafcyc.toml, extracted core,
-outputs near 0.4 V, 12.9 um loads, two runs a code). Headroom is drain-source voltage less PSP's
-saturation voltage with the positive output at its highest (a 62.5 mV residue).
+These come from ``signoff sim signoff/tafcyc.toml resamp_trim --corner CORNER`` on this revision
+(extracted core, residue sampled through the deck's plain 300 Ohm switch, two runs a code). On a
+part the code is chosen on the converter itself (the datasheet's Trim in test); these are the
+fixture's gains. Headroom is drain-source voltage less PSP's saturation voltage with the positive
+output at its highest (a 62.5 mV residue).
 
 ===============================  =======  =======  =======
 Figure                           tt       slow     fast
 ===============================  =======  =======  =======
-gain at the chosen code          8.013    8.010    7.996
-chosen code                      10       16       7
-gain at code 16 (untrimmed, %)   +1.99    +0.13    +2.74
-output offset at code 16 (mV)    0.48     0.26     0.58
-gain at code 0                   7.692    7.556    7.764
-gain at code 31                  8.428    8.274    8.479
-smallest step (%)                0.175    0.176    0.167
-largest step (%)                 0.492    0.485    0.479
-alpha                            0.816    0.831    0.798
-settled at the phase edge        0.99655  0.99697  0.99621
-output time constant (ns)        1.37     1.63     1.18
+gain at the chosen code          8.009    7.986    8.015
+chosen code                      8        11       6
+gain at code 16 (untrimmed, %)   +3.13    +1.58    +4.06
+output offset at code 16 (mV)    0.49     0.27     0.60
+gain at code 0                   7.681    7.569    7.762
+gain at code 31                  8.567    8.439    8.637
+smallest step (%)                0.201    0.201    0.195
+largest step (%)                 0.614    0.609    0.603
+alpha                            0.811    0.827    0.792
+settled at the phase edge        0.99802  0.98706  0.99992
+output time constant (ns)        1.38     1.61     1.16
 gate leftover, worst run (ppm)   8.2      5.8      12.1
 bootstrapped Vgs, peak (V)       1.00     0.89     1.09
-highest positive output (V)      0.641    0.658    0.624
-tail headroom (mV)               -197     -164     -237
-input device headroom (mV)       -14      -19      -13
-cascode headroom (mV)            94       20       172
-power (mW)                       2.83     2.03     3.83
+highest positive output (V)      0.652    0.668    0.639
+tail headroom (mV)               -194     -161     -234
+input device headroom (mV)       +22      +11      +27
+cascode headroom (mV)            +61      -7       +131
+power (mW)                       2.88     2.06     3.90
 start-up after the ramp (us)     1.00     1.73     0.58
 ===============================  =======  =======  =======
 
-The supply and temperature crossings are in doc/runs/crossings.rst. The passive crossings (ss with
-bcs, ff with wcs) have not been run with this revision.
+The settled fraction is the lowest at level -7 and the highest at +7 (slow: 0.98706 and 0.99195).
+The supply and temperature crossings are in doc/runs/crossings.rst. At the passive crossings
+residue_gain misses with this revision: 7.946 at code 31 at ss with bcs passives (1.08 V, -10 C)
+and 8.107 at code 0 at ff with wcs passives (1.32 V, 70 C), from the resamp_trim runs of ``make
+crossings`` at slow_bcs and fast_wcs.
 
 Extracted core, gain from one residue
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -273,7 +281,7 @@ about 0.1 V below it. What the replica-set loads and bleed leave unbalanced, the
 out for the most part. The output common mode is no item of the table, but it sets the S/H op-amp's
 input common mode in a residue hold.
 
-resamp_trim takes about 2.2 CPU-minutes a corner (39 transients and the start-up ramp).
+resamp_trim runs 71 transients and the start-up ramp a corner.
 
 Items not met
 -------------
@@ -289,12 +297,18 @@ current. With alpha at least 0.8 the input devices (L = 0.13u) can be at most ab
 because their overlap capacitance alone is about 1 fF/um. A sweep of the pair with ideal bias showed
 that the gain-bandwidth product then stays near 8/ns at the 1.1 mA a side that 3 mW allows, falls by
 about 1 + gm*Rs/2 with degeneration, and gains little from more current, since at 1.08 V the input
-device sits near its saturation voltage. The settled fraction reaches 0.9978 to 0.9982 against
-0.999, evenly over the levels.
+device sits near its saturation voltage. With this revision the time constant is 1.61 ns at slow
+on the extracted core, and the output at the phase edge is 0.98706 (level -7) to 0.99195 (level
++7) of its final value there, against 0.999. An earlier reading of about 0.997 compared the output
+with its value after the sampling gate had opened and kicked it, not at the phase edge.
 
-**Untrimmed gain within +-3 % at the passive crossings.** The three corners now hold -3.0 % to +2.5
-%, but the crossings give -11.7 % and +8.7 %, and the residue_gain row then misses there (7.244 at
-code 31 and 8.168 at code 0). Attempt 1, a cascoded beta multiplier with K = 4: corners -4.4 % and
+**Untrimmed gain within +-3 %.** With this revision the gain at code 16 on the extracted core is
++3.1 %, +1.6 % and +4.1 % at tt, slow and fast, -1.2 % to +5.9 % over the supply and temperature
+crossings, and -4.0 % and +9.4 % at the passive crossings (ss with bcs, ff with wcs), where
+residue_gain misses (7.946 at code 31 and 8.107 at code 0). The paragraph below is the history of
+the bias. In the revision before the layout the three corners held -3.0 % to +2.5 %, the
+crossings -11.7 % and +8.7 %, and the residue_gain row missed there (7.244 at code 31 and 8.168 at
+code 0). Attempt 1, a cascoded beta multiplier with K = 4: corners -4.4 % and
 +5.0 %, crossings -15.5 % and +14.0 %. Its gm*R moved with process and supply by about +-5 % and did
 not improve with K from 1.5 to 8 or with more drain voltage on the replicas. Attempt 2, the
 transconductance servo at 1.27 mA a side: corners -6.2 % and +4.5 %, crossings -21.8 % and +12.3 %,
@@ -306,18 +320,22 @@ resistance of the cascodes at ss with bcs passives, where the larger current lea
 On the extracted core the corners themselves spread wider, from -2.2 % at slow to +4.9 % at fast
 with tt at +1.9 %, so fast misses +-3 % there too. The trim still reaches 8 at all three corners.
 
-**Trim step 0.3 % +- 0.05 %.** The steps fall from 0.47 % at code 0 to 0.17 % at code 31 and stay
-monotonic. The degeneration is only about a fifth of the resistance on the input side (x = gm*Rs/2
-near 0.3 at code 16), so equal conductance steps give gain steps that shrink as the degeneration
+**Trim step 0.3 % +- 0.05 %.** The steps fall from 0.61 % at code 0 to 0.20 % at code 31 at tt
+over an 11.5 % range (0.18 % to 0.72 % over the corners and crossings), and stay monotonic. The
+degeneration is only a small part of the resistance on the input side (x = gm*Rs/2 was near 0.3 at
+code 16 with the 125 Ohm base), so equal conductance steps give gain steps that shrink as the degeneration
 falls. Attempt 1 (unit 0.5 kOhm, base 71 Ohm) gave 0.20 % to 0.11 % over a 4.7 % range. Attempt 2
 (unit 0.24 kOhm, base 125 Ohm) gave 0.93 % to 0.22 % over 15 %. Attempt 3 (unit 0.32 kOhm, base 125
-Ohm) gave the figures above over a 9.1 % range. The ratio of the last step to the first depends only
+Ohm) gave 0.47 % to 0.17 % over a 9.1 % range; the base is now 150 Ohm, for the trim's reach over
+the supply and temperature crossings (see the gain at ff, 1.08 V, 70 C under Problems met). The
+ratio of the last step to the first depends only
 on x (about 0.74 at x = 1 and 0.85 at x = 3), and a larger x costs the settling above in proportion.
 
 **Stack headroom at 1.08 V.** With 0.75 V out (the plan's output range), the tail, input device and
 cascode have 0.33 V together, while each needs 0.12 V to 0.22 V in PSP's saturation voltage at
 useful densities. The outputs now sit near 0.4 V, so the highest output is about 0.65 V (see the
-gain at 1.08 V under Problems met). Before that, the
+gain at 1.08 V under Problems met). With it, at 1.08 V the input device has +6 mV to +15 mV and the
+cascode -7 mV (slow) to -69 mV (fast_hot_low) on the extracted core. Before that, the
 attempts moved the share between input device and cascode with XRC at slow (positive output at 0.74
 V): 12u gave the input -6 mV and the cascode -72 mV, 9u (kept) -28 mV and -55 mV, 7u -44 mV and -43
 mV at a 3 % lower gain. The tail stays at -163 mV to -168 mV in all three, since it works in triode
@@ -439,8 +457,25 @@ spread of the gain at code 16 over the twelve crossings and tt fell from 7.22 to
 so VCMI went from a quarter of the supply to about a fifth (0.25 V at 1.2 V). A sixth (0.2 V) left
 the op-amp's DC gain in the input hold at 58.6 dB at fast, and sh_loop could not read it.
 
+**Gain at ff, 1.08 V, 70 C.** With the outputs near 0.4 V the trim still topped out at 7.905 there
+(code 31, ``signoff sim signoff/crossings/crossings.toml resamp_trim --corner fast_hot_low`` on
+8443afb with the plain sampling switch). The crossing runs had shown 7.994, because the deck's
+sampling stand-in, a transmission gate with both gates boosted by 0.25 V, read the gain about 1 %
+high; it is now a plain 300 Ohm switch. The cause was compression at the low supply: over +-10,
++-40 and +-60 mV the gain at code 31 was 8.009, 7.827 and 7.368 on the schematic. With a 60 mV
+residue the input device and the cascode sat 28 mV and 27 mV below saturation on the high side,
+with the input device's gds at 1.9 mS, and on the low side the NMOS load was in triode at 0.16 V
+with 0.55 mS against the rppd load's 0.29 mS. Hand runs of benches/resamp_trim.sp on the schematic
+compared the gain at code 31 at ff, 1.08 V, 70 C with that at code 0 at ss, 1.32 V, -10 C, the two
+ends of the trim's reach (0.997 before): a bleed of 24 units with a fixed load of 5.25 units and
+10.6u load resistors gave 1.009, and the gain from +-10 to +-40 mV then fell by 1.6 % instead of
+2.3 %. Trim resistors of 1.8u on top gave 1.016 with larger steps, a 4.4u base degeneration with
+them 1.037, and a 180u cascode with them instead 1.025. The kept design has the bleed, the 180u
+cascodes and the 4.4u degeneration with the trim resistors as they were (1.037), and 11.1u load
+resistors, set on the extracted core.
+
 Not run yet
 -----------
 
-Mismatch, and with this revision the passive crossings (ss with bcs passives, ff with wcs) and the
-noise deck, on the schematic or extracted.
+Mismatch, and with this revision the noise deck and the CM loop at the crossings, on the schematic
+or extracted.

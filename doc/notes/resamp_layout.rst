@@ -10,7 +10,7 @@ with ``-rd picture_path=doc/resamp_layout.png`` also saves the picture of the la
 Floorplan
 ---------
 
-The cell is 170.4 um wide and 343.1 um tall, 58,455 um\ :sup:`2` (resamp.area_um2). Every row is
+The cell is 170.4 um wide and 342.1 um tall, 58,284 um\ :sup:`2` (resamp.area_um2). Every row is
 centred on one vertical axis, and the signal rows are mirror images about it, with the P side on
 the left and the N side on the right. From the bottom up:
 

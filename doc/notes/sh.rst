@@ -82,10 +82,14 @@ Testbenches
 -----------
 
 All three benches bias the op-amp from the bias cell (IBO for the op-amp, IBR for the replica in
-sh_loop) and take VCMI from it, so the corners see the real bias currents. The loads are those of
-the converter: resamp's 0.6 pF coupling capacitors behind 400 Ohm (for its bootstrapped tracking
-switch, at most 0.5 kOhm), its 500 Ohm gate hold and 100 fF of gate, and 680 fF a side for the
-fourteen comparator inputs and wire.
+sh_loop) and take VCMI from it, so the corners see the real bias currents. The loads are fixed
+stand-ins for the converter's blocks: resamp's 0.6 pF coupling capacitors behind 400 Ohm (for its
+bootstrapped tracking switch, at most 0.5 kOhm), its 500 Ohm gate hold and 100 fF of gate, and 680
+fF a side for the fourteen comparator inputs and wire.
+
+sh_step drives every switch control from ideal sources, not from clkgen, and reads the settling
+error at one instant of each hold. Its settle_error_mv is therefore the fixture's figure. The S/H
+driven by clkgen and loaded by the shipped blocks has not been read this way here.
 
 sh_step starts in the P0 park, holds -0.5 V in P1 and steps to +0.5 V (the residue sampled in P1)
 in P2. settle_error_mv compares each hold at 14 ns with its value 20 ns (P1) or 60 ns (P2) into the

@@ -38,56 +38,64 @@ and every bench simulates its extracted netlist. The other blocks are not drawn 
 ## Results
 
 The figures below come from the schematic of every block except resamp, whose extracted netlist
-(capacitance only) every bench simulates. Each names its run: `CI` is the `.ci/run` on a clean
-clone that is described under the table, and the other runs are `signoff sim` folders under build/
-named in doc/. The model rows come from the model with its parameters from block benches at the
-corner.
+(capacitance only) every bench simulates. Each names its run: `sim` is `signoff sim
+signoff/tafcyc.toml BENCH --corner CORNER` on this revision, for every row that resamp or the
+sequencer's constraints move, `CI` is the `.ci/run` on a clean clone of 4177638 described under
+the table, for the S/H, comparator and bias rows, whose cells and benches are unchanged since, and
+the other runs are `signoff sim` folders under build/ named in doc/. The model rows come from the
+model with its parameters from block benches at the corner.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| sh_settling (mV) | at most 1 | 0.124 | 0.391 | 0.039 | CI | met |
+| sh_settling (mV), sh_step's fixture: ideal switch drives, stand-in loads | at most 1 | 0.124 | 0.391 | 0.039 | CI | met |
 | sh_loop_stability (deg) | at least 60 | 68.7 | 70.0 | 63.6 | CI | met |
 | sh_cm_stability (deg) | at least 45 | 51.7 | 55.5 | 49.9 | CI | met |
-| residue_gain at the chosen code | 7.968 to 8.032 | 8.013 (code 10) | 8.010 (code 16) | 7.996 (code 7) | CI, extracted | met |
-| resamp_cm_stability (deg) | at least 45 | 89.3 | 90.6 | 88.1 | CI, extracted | met |
+| residue_gain at the chosen code, resamp_trim's fixture (plain 300 Ohm sampling switch) | 7.968 to 8.032 | 8.009 (code 8) | 7.986 (code 11) | 8.015 (code 6) | sim, extracted | met |
+| resamp_cm_stability (deg) | at least 45 | 85.5 | 87.8 | 82.4 | sim, extracted | met |
 | comparator_offset, 30 samples (mV) | at most 6 | 3.31 | 3.01 | 4.50 | CI at tt; slow and fast from build/h_dec2/off2_CORNER | met (judged at tt) |
 | bias_startup (us) | at most 5 | 0.907 | 0.910 | 0.903 | CI | met |
-| convert_typical (LSB) | at most 2 | 1 | | | CI | met |
-| convert_corners (LSB) | at most 2 | 1 | 1 | 1 | CI | met |
-| power (mW) | at most 8 | 5.01 | | | CI | met |
-| trim_testmode (steps) | at most 1 | none | none | none | CI | open |
-| sndr (dB), model | at least 50 | | 52.76 | | CI, model | met |
-| model_agreement (LSB rms) | at most 0.5 | 0.00 | 0.43 | 0.35 | CI, model and transistors | met |
+| convert_typical (LSB) | at most 2 | 1 | | | sim | met |
+| convert_corners (LSB) | at most 2 | 1 | 1 | 1 | sim | met |
+| power (mW) | at most 8 | 5.06 | | | sim | met |
+| trim_testmode (steps) | at most 1 | none | none | none | sim | open |
+| sndr (dB), model | at least 50 | | 52.81 | | sim, model | met |
+| model_agreement (LSB rms) | at most 0.5 | 0.43 | 0.43 | 0.25 | sim, model and transistors | met |
 | logic_bench, logic_bench_coverage, logic_reset | 0, 1000, 0 | 0, 1500, 0 | | | CI, Icarus | met |
-| logic_setup_slack, logic_hold_slack (ns) | at least 0 | 5.40, 0.062 | | | CI, routed sequencer | met |
-| logic_route (violations) | 0 | 0 | | | CI, routed sequencer | met |
-| overrange, project row (LSB) | 0 | 0 | | | CI | met |
-| sndr_stretch (dB), model | at least 53 | | 52.76 | | CI, model | printed |
-| convert_12m5, stretch (LSB) | at most 2 | 1 | | | CI | printed |
+| logic_setup_slack, logic_hold_slack (ns) | at least 0 | 5.40, 0.062 | | | sim, routed sequencer | met |
+| logic_route (violations) | 0 | 0 | | | sim, routed sequencer | met |
+| overrange, project row (LSB) | 0 | 0 | | | sim | met |
+| sndr_stretch (dB), model | at least 53 | | 52.81 | | sim, model | printed |
+| convert_12m5, stretch (LSB) | at most 2 | 1 | | | sim | printed |
 
-resamp as drawn passes DRC (the kit's KLayout deck) and LVS (159 devices, 17 ports); signoff/resamp.toml judges residue_gain on the extracted
-core alone. The residue gain is the slope over residues of +40 mV and -40 mV, and the extracted
-output offset is about 0.5 mV at code 16. Its outputs sit near 0.4 V, which gives the
-cascode its headroom at 1.08 V, and the trim reaches the band at every supply and temperature
-crossing of the three processes (doc/runs/crossings.rst). Four planted faults are caught: Miller capacitors at
-a tenth of their size by sh_loop_stability, resamp's load resistors drawn short by sndr, an
-input-quad finger on the wrong drain by LVS, and the sequencer's second decision weighted by 4 by
-logic_bench.
+resamp as drawn passes DRC (the kit's KLayout deck) and LVS (159 devices, 17 ports), and
+`signoff run signoff/resamp.toml` on this revision, which judges residue_gain on the extracted
+core alone, ends in SIGNOFF PASS. The residue gain is the slope over residues of +40 mV and -40 mV,
+read through a plain 300 Ohm switch that stands in for the S/H's sampling switch, and the
+extracted output offset is about 0.5 mV at code 16. On a part the code is chosen on the converter
+itself (the datasheet's Trim in test). The outputs sit near 0.4 V, which gives the cascode its
+headroom at 1.08 V, and the trim reaches the band at every supply and temperature crossing of the
+three processes (doc/runs/crossings.rst). In the CI run of 4177638 four planted faults were caught:
+Miller capacitors at a tenth of their size by sh_loop_stability, resamp's load resistors drawn
+short by sndr, an input-quad finger on the wrong drain by LVS, and the sequencer's second decision
+weighted by 4 by logic_bench. The load-resistor fault now draws the 11.1 um loads 8.6 um long. In `signoff run
+signoff/tafcyc.toml --only faults` on this revision each of the three faulted runs failed its row
+(sh_loop_stability -2.35 deg, sndr 45.83 dB, logic_bench 2652 failures); that run was stopped
+before its clean reference run ended, so it gave no verdict.
 
-The CI run is `.ci/run` on a clean clone of commit 4177638, which has the circuits and benches of
-this revision, on 8 cores with a few runs outside CI at low priority beside it. It ended
-in SIGNOFF PASS for signoff/resamp.toml and SIGNOFF OPEN for signoff/tafcyc.toml, with
-trim_testmode open, and took 43.6 min of wall time and 251.3 CPU-minutes (user
-and system time of every tool), over the 200 CPU-minutes that CI keeps to (listed in
-signoff/pending). Power at slow and fast, which the specification does not bound, was 3.38 mW and
-7.25 mW in the same run.
+The CI run is `.ci/run` on a clean clone of commit 4177638, whose S/H, comparators, ladder, tapsel,
+bias and clock generator are those of this revision, on 8 cores with a few runs outside CI at low
+priority beside it. It ended in SIGNOFF PASS for signoff/resamp.toml and SIGNOFF OPEN for
+signoff/tafcyc.toml, with trim_testmode open, and took 43.6 min of wall time and 251.3
+CPU-minutes (user and system time of every tool), over the 200 CPU-minutes that CI keeps to
+(listed in signoff/pending). Power at slow and fast, which the specification does not bound, was
+3.41 mW and 7.32 mW in this revision's adc_levels runs.
 
 The converter's codes spread slightly away from mid-scale, because the benches feed the ladder
 through 5 Ohm a pin and its span is 0.44 % short; the model has that effect too. At ff, 1.08 V and
-70 C, with the code chosen there, the two end levels are 2 LSB off, since the residue amplifier
-compresses a 60 mV residue by about 5 % at the low supply. The tester of the test-mode trim stops at its budget of conversions
-before it has a code, so trim_testmode has no figure (doc/notes/tester.rst). Runs outside CI are
-recorded in doc/runs/, the crossings beyond the three corners among them (doc/runs/crossings.rst).
+70 C, with the code chosen there (20), the sixteen levels and eight inputs near full scale convert
+within 1 LSB. The tester of the test-mode trim stops at its budget of conversions before it has a
+code, so trim_testmode has no figure (doc/notes/tester.rst). Runs outside CI are recorded in
+doc/runs/, the crossings beyond the three corners among them (doc/runs/crossings.rst).
 
 ## Getting started
 

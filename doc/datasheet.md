@@ -36,7 +36,7 @@ OpenROAD flow. No silicon exists.
 | clkgen | kit standard cells: retiming, non-overlap, strobe delay, switch drivers |
 | sequencer | SystemVerilog, phase count, code assembly, TRIM register, test mode |
 
-The layout of resamp, drawn by layout/resamp.py, is shown below (170.4 um x 343.1 um). The rest of
+The layout of resamp, drawn by layout/resamp.py, is shown below (170.4 um x 342.1 um). The rest of
 the core is not drawn yet.
 
 ![resamp layout](resamp_layout.png)
@@ -99,51 +99,53 @@ which is also floor(51.2 + 0.25) + 256.
 
 ## Results
 
-The table has one row for each row of the specification. "CI" is one `.ci/run` on a clean clone of
-this revision (`signoff run` on signoff/tafcyc.toml and signoff/resamp.toml, report in
-build/signoff/NAME/report.json). Every block is simulated from its schematic except resamp, whose
-netlist is extracted from its layout (capacitance only). A dash marks a corner at which the row is
+The table has one row for each row of the specification. "sim" is `signoff sim
+signoff/tafcyc.toml BENCH --corner CORNER` on this revision, for every row that resamp or the
+sequencer's constraints move. "CI" is the `.ci/run` on a clean clone of 4177638 (`signoff run` on
+signoff/tafcyc.toml and signoff/resamp.toml), for the rows of the S/H, comparators and bias, whose
+cells and benches this revision leaves as they were. Every block is simulated from its schematic
+except resamp, whose netlist is extracted from its layout (capacitance only). A dash marks a corner at which the row is
 not judged; the logic rows have no process corner and stand in the tt column.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| sh_settling (mV) | at most 1 | 0.124 | 0.391 | 0.039 | CI, sh_step | met |
+| sh_settling (mV) | at most 1 | 0.124 | 0.391 | 0.039 | CI, sh_step: switches driven from ideal sources, resamp and comparators as fixed R and C, error read at one instant; the fixture's figures | met |
 | sh_loop_stability (deg) | at least 60 | 68.7 | 70.0 | 63.6 | CI, sh_loop | met |
 | sh_cm_stability (deg) | at least 45 | 51.7 | 55.5 | 49.9 | CI, sh_cm_loop | met |
-| residue_gain (chosen code) | 7.968 to 8.032 | 8.013 (10) | 8.010 (16) | 7.996 (7) | CI, resamp_trim, extracted resamp | met |
-| resamp_cm_stability (deg) | at least 45 | 89.3 | 90.6 | 88.1 | CI, resamp_cm_loop, extracted resamp | met |
+| residue_gain (chosen code) | 7.968 to 8.032 | 8.009 (8) | 7.986 (11) | 8.015 (6) | sim, resamp_trim's fixture (residue sampled through a plain 300 Ohm switch, read as it opens), extracted resamp; on a part the code is chosen on the converter itself (Trim in test) | met |
+| resamp_cm_stability (deg) | at least 45 | 85.5 | 87.8 | 82.4 | sim, resamp_cm_loop, extracted resamp | met |
 | comparator_offset, sigma of 30 samples (mV) | at most 6 | 3.31 | 3.01 | 4.50 | CI at tt; slow and fast from comp_offset in build/h_dec2/off2_CORNER | met |
 | bias_startup (us) | at most 5 | 0.907 | 0.910 | 0.903 | CI, bias_startup | met |
-| convert_typical (LSB) | at most 2 | 1 | - | - | CI, adc_levels | met |
-| convert_corners (LSB) | at most 2 | 1 | 1 | 1 | CI, adc_levels | met |
-| power (mW) | at most 8 | 5.01 | - | - | CI, adc_levels | met |
-| trim_testmode (steps) | at most 1 | no code | no code | no code | CI, trim_testmode | open |
-| sndr (dB) | at least 50 | - | 52.76 | - | CI, model_sndr, model with slow-corner parameters | met |
-| model_agreement (LSB rms) | at most 0.5 | 0.00 | 0.43 | 0.35 | CI, adc_levels, model against transistors | met |
+| convert_typical (LSB) | at most 2 | 1 | - | - | sim, adc_levels | met |
+| convert_corners (LSB) | at most 2 | 1 | 1 | 1 | sim, adc_levels | met |
+| power (mW) | at most 8 | 5.06 | - | - | sim, adc_levels | met |
+| trim_testmode (steps) | at most 1 | no code | no code | no code | sim, trim_testmode | open |
+| sndr (dB) | at least 50 | - | 52.81 | - | sim, model_sndr, model with slow-corner parameters | met |
+| model_agreement (LSB rms) | at most 0.5 | 0.43 | 0.43 | 0.25 | sim, adc_levels, model against transistors | met |
 | logic_bench (failures) | 0 | 0 | - | - | CI, logic_sim, Icarus | met |
 | logic_bench_coverage (conversions) | at least 1000 | 1500 | - | - | CI, logic_sim | met |
 | logic_reset (unknown outputs) | 0 | 0 | - | - | CI, logic_sim | met |
-| logic_setup_slack (ns) | at least 0 | 5.40 | - | - | CI, logic_flow, routed sequencer | met |
-| logic_hold_slack (ns) | at least 0 | 0.062 | - | - | CI, logic_flow | met |
-| logic_route (violations) | 0 | 0 | - | - | CI, logic_flow | met |
-| sndr_stretch (dB) | at least 53 | - | 52.76 | - | as sndr | missed, printed only |
-| convert_12m5, stretch (LSB) | at most 2 | 1 | - | - | CI, adc_levels at 50 MHz | met, printed only |
-| overrange, project row (LSB) | 0 | 0 | - | - | CI, adc_overrange | met |
+| logic_setup_slack (ns) | at least 0 | 5.40 | - | - | sim, logic_flow, routed sequencer | met |
+| logic_hold_slack (ns) | at least 0 | 0.062 | - | - | sim, logic_flow | met |
+| logic_route (violations) | 0 | 0 | - | - | sim, logic_flow | met |
+| sndr_stretch (dB) | at least 53 | - | 52.81 | - | as sndr | missed, printed only |
+| convert_12m5, stretch (LSB) | at most 2 | 1 | - | - | sim, adc_levels at 50 MHz | met, printed only |
+| overrange, project row (LSB) | 0 | 0 | - | - | sim, adc_overrange | met |
 
-Power at slow and fast, which the specification does not bound, was 3.38 mW and 7.25 mW in the
-same CI run. The crossings beyond the three corners are in doc/runs/crossings.rst. residue_gain is met at every
-supply and temperature crossing of the three processes, and at ff, 1.08 V and 70 C the sixteen
-levels and eight inputs near full scale convert within 2 LSB with the code chosen there (2 LSB at
-both ends). The passive crossings were run before the residue gain was read as a slope and have not
-been run since; residue_gain then missed at both (7.381 at ss with bcs passives, 8.258 at ff with
-wcs passives), and STB landed 0.02 ns late at ss, 1.08 V, 70 C.
+Power at slow and fast, which the specification does not bound, was 3.41 mW and 7.32 mW in the
+same adc_levels runs. The crossings beyond the three corners are in doc/runs/crossings.rst.
+residue_gain is met at every supply and temperature crossing of the three processes, and at ff,
+1.08 V and 70 C the sixteen levels and eight inputs near full scale convert within 1 LSB with the
+code chosen there (20). At the passive crossings residue_gain misses with this revision (7.946 at
+code 31 at ss with bcs passives, 8.107 at code 0 at ff with wcs passives), and in an earlier
+revision's run STB landed 0.02 ns late at ss, 1.08 V, 70 C.
 
 The sixteen levels convert within 1 LSB at every corner. The codes spread slightly away from
 mid-scale, because the benches feed the reference through 5 Ohm a pin and the 2.28 kOhm ladder then
 spans 0.44 % less than VREFP - VREFN. The model has that effect (its ladder deck has the same source
 resistance) and resamp's output offset, and agrees with the transistors within 0.43 LSB rms at the
-three corners. Its residue gain is linear, so at ff, 1.08 V and 70 C it reads the two end levels
-two codes further out than the transistors, which compress a 60 mV residue there.
+three corners. Its residue gain is linear, while the transistors' compresses a 60 mV residue by
+about 4 % at ff, 1.08 V and 70 C, where the model agrees within 0.50 LSB rms.
 
 ## Plots
 
@@ -153,20 +155,23 @@ from a missing or garbled log.
 
 ![Code error of the sixteen levels](levels_error.png)
 
-Code error of the sixteen levels at tt, slow and fast and at 12.5 MS/s at tt, from the CI run
-(build/signoff/tafcyc), with the transistors as dots, the model as crosses and the 2 LSB limit
+Code error of the sixteen levels at tt, slow and fast and at 10 and 12.5 MS/s, from this
+revision's adc_levels runs (`signoff sim signoff/tafcyc.toml adc_levels --corner CORNER`, folders
+build/plots/levels_CORNER), with the transistors as dots, the model as crosses and the 2 LSB limit
 dashed.
 
 ![Residue gain against trim code](trim_gain.png)
 
-Residue gain at each of the 32 trim codes on the extracted resamp, from the CI run. The chosen code
-at each corner is circled, and the band is the 7.968 to 8.032 of the residue_gain row. The caption
+Residue gain at each of the 32 trim codes on the extracted resamp, from this revision's
+resamp_trim runs (build/plots/trim_CORNER), through the deck's plain 300 Ohm sampling switch; on a
+part the code is chosen on the converter itself (Trim in test). The chosen code at each corner is
+circled, and the band is the 7.968 to 8.032 of the residue_gain row. The caption
 line's "configured" is signoff's word for the netlists as configured, resamp extracted.
 
 ![Model output spectrum at slow](model_spectrum.png)
 
 Output spectrum of the model with slow-corner parameters, for a sine at -1 dBFS and 0.9985 MHz over
-4096 coherent samples, from the CI run. The script reads the codes that model_sndr saves
+4096 coherent samples, from this revision's model_sndr run (build/plots/sndr_slow). The script reads the codes that model_sndr saves
 beside its log (sine_codes.txt) and stops unless they give the printed SNDR to within 0.1 dB. The
 noise in the model is an estimate from .noise and kT/C, since ngspice's devices are silent in a
 transient.
@@ -174,12 +179,15 @@ transient.
 ## Trim in test
 
 The residue gain is set at test with the trim pins, and the gain is measured through the converter
-itself. In test mode the sequencer forces the mid tap for both residues, so the S/H holds vin, then
-G vin, then G^2 vin, and D[0] and D[1] carry comparator 7's first and second decisions. Comparator 7
-trips at +31.25 mV, so D[0] changes near vin = +31.25 mV and D[1] near +31.25 mV / G (about 3.9 mV).
-Swapping VREFP and VREFN moves that threshold to -31.25 mV and leaves the mid tap where it was. The
-gain is then taken from four crossings, in which the comparator's offset, its reference gain, the
-ladder span and the S/H gain all cancel:
+itself. The gain moves with supply and temperature by several percent (typical transistors at code
+16: 7.996 at 1.08 V and 70 C, 8.401 at 1.32 V and -10 C, extracted resamp, doc/runs/crossings.rst),
+so a code set at test holds 8 +- 0.4 % only near the supply and temperature at which it was set. In
+test mode the sequencer forces the mid tap for both residues, so the S/H holds vin, then G vin, then
+G^2 vin, and D[0] and D[1] carry comparator 7's first and second decisions. Comparator 7 trips at
++31.25 mV, so D[0] changes near vin = +31.25 mV and D[1] near +31.25 mV / G (about 3.9 mV). Swapping
+VREFP and VREFN moves that threshold to -31.25 mV and leaves the mid tap where it was. The gain is
+then taken from four crossings, in which the comparator's offset, its reference gain, the ladder
+span and the S/H gain all cancel:
 
 G = (v1a - v1b) / (v2a - v2b)
 
