@@ -457,6 +457,13 @@ spread of the gain at code 16 over the twelve crossings and tt fell from 7.22 to
 so VCMI went from a quarter of the supply to about a fifth (0.25 V at 1.2 V). A sixth (0.2 V) left
 the op-amp's DC gain in the input hold at 58.6 dB at fast, and sh_loop could not read it.
 
+**Settled fraction read after the kick.** The settling runs keep the sampling switch closed to
+the end, and the settled fraction compared the output 0.55 ns before the end with the output at
+the end, after the transmission gate of the old fixture had opened and kicked it. It read about
+0.997 at every corner and did not measure settling at the phase edge. The deck now reads the
+output at the phase edge (25 ns after the step), which gives 0.99802, 0.98706 and 0.99992 at tt,
+slow and fast on the extracted core.
+
 **Gain at ff, 1.08 V, 70 C.** With the outputs near 0.4 V the trim still topped out at 7.905 there
 (code 31, ``signoff sim signoff/crossings/crossings.toml resamp_trim --corner fast_hot_low`` on
 8443afb with the plain sampling switch). The crossing runs had shown 7.994, because the deck's
